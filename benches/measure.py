@@ -1,0 +1,148 @@
+# ARKOSE-BIAS waveform measurements
+
+import math
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, names):
+    # Read an ngspice wrdata table written with wr_singlescale and wr_vecnames
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+
+    header = [name.lower() for name in lines[0]]
+    if header[0] != "time":
+        raise MeasureError(f"{path} has no time column")
+    missing = [name for name in names if name.lower() not in header]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+
+    columns = {name: [] for name in header}
+    for number, row in enumerate(lines[1:], start=2):
+        if len(row) != len(header):
+            raise MeasureError(f"{path} line {number} has {len(row)} fields")
+        try:
+            values = [float(field) for field in row]
+        except ValueError:
+            raise MeasureError(f"{path} line {number} is not numeric")
+        if any(math.isnan(value) for value in values):
+            raise MeasureError(f"{path} line {number} holds nan")
+        for name, value in zip(header, values):
+            columns[name].append(value)
+    if len(columns["time"]) < 2:
+        raise MeasureError(f"{path} has fewer than two points")
+    return {name: columns[name.lower()] for name in ["time"] + list(names)}
+
+
+def crossings(time, values, level, rising=True):
+    # Interpolate every crossing of level in one direction
+    found = []
+    for k in range(1, len(time)):
+        before, after = values[k - 1] - level, values[k] - level
+        if rising and before < 0 <= after or not rising and before > 0 >= after:
+            share = before / (before - after)
+            found.append(time[k - 1] + share * (time[k] - time[k - 1]))
+    return found
+
+
+def value_at(time, values, instant):
+    # Interpolate one value, refusing instants outside the record
+    if not time[0] <= instant <= time[-1]:
+        raise MeasureError(f"{instant:.4g} s lies outside the record")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= instant:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    if span <= 0:
+        return values[low]
+    share = (instant - time[low]) / span
+    return values[low] + share * (values[high] - values[low])
+
+
+def first_rise(time, values, level):
+    # Time of the first rising crossing
+    found = crossings(time, values, level, rising=True)
+    if not found:
+        raise MeasureError(f"the signal never rises through {level:.3g}")
+    return found[0]
+
+
+def code_at(time, bits, instant, level):
+    # Read a bus of bit waveforms, least significant bit first
+    return sum((value_at(time, bit, instant) > level) << k for k, bit in enumerate(bits))
+
+
+def packet_ratios(time, sample, transfer, plate_a, plate_b, gate_p, gate_n, level, least_step):
+    # Compare each packet's charge with C x Vs held by the replica
+    ratios = []
+    ends = crossings(time, transfer, level, rising=False)
+    for sampled in crossings(time, sample, level, rising=False):
+        later = [end for end in ends if end > sampled]
+        if not later:
+            break
+        step = value_at(time, gate_p, sampled) - value_at(time, gate_n, sampled)
+        if abs(step) < least_step:
+            continue
+        held = value_at(time, plate_a, sampled) - value_at(time, plate_b, sampled)
+        left = value_at(time, plate_a, later[0]) - value_at(time, plate_b, later[0])
+        ratios.append((held - left) / step)
+    if not ratios:
+        raise MeasureError("no packet with a step was found")
+    return ratios
+
+
+def largest_excursion(time, output, reference, starts, ends):
+    # Largest distance of output from reference inside the windows
+    largest = None
+    for start in starts:
+        closing = [end for end in ends if end > start]
+        if not closing:
+            break
+        for k, instant in enumerate(time):
+            if start <= instant <= closing[0]:
+                distance = abs(output[k] - reference[k])
+                if largest is None or distance > largest:
+                    largest = distance
+    if largest is None:
+        raise MeasureError("no integration window was found")
+    return largest
+
+
+def gm_error_pct(gm, frequency, capacitance):
+    # Error of gm from f x C, in percent
+    if gm <= 0 or frequency <= 0 or capacitance <= 0:
+        raise MeasureError(f"gm {gm:.4g}, f {frequency:.4g} and C {capacitance:.4g} must be positive")
+    return 100 * (gm / (frequency * capacitance) - 1)
+
+
+def read_figures(text, names):
+    # Pick "name = number" lines out of a simulator log
+    figures = {}
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) != 2:
+            continue
+        name = parts[0].strip().lower()
+        if name in names:
+            try:
+                value = float(parts[1].split()[0])
+            except (ValueError, IndexError):
+                raise MeasureError(f"cannot read the value of {name} in '{line.strip()}'")
+            if math.isnan(value) or math.isinf(value):
+                raise MeasureError(f"{name} is {value}")
+            figures.setdefault(name, []).append(value)
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasureError(f"the log lacks {', '.join(missing)}")
+    return figures

@@ -1,0 +1,92 @@
+ARKOSE-BIAS start-up from two supply ramps
+
+* Supplies: 10 us ramp, lock, drop, 20 us at 0 V, second 10 us ramp
+Vdda vdda 0 PWL(0 0 10u {vdd} 35u {vdd} 36u 0 56u 0 66u {vdd})
+Vddd vddd 0 PWL(0 0 10u {vdd} 35u {vdd} 36u 0 56u 0 66u {vdd})
+Ven en vdda 0
+
+* Channel supply, apart from vdda
+Vddch vddch 0 {vdd}
+Vcm cm 0 0.4
+
+* Bench clock through 50 ohm with 1 ns edges
+Vclk clk_src 0 PULSE(0 {vdd} 50n 1n 1n 49n 100n)
+Rclk clk_src clk 50
+
+* Device under test
+Xdut vdda vddd 0 en clk iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
++ trim0 trim1 trim2 trim3 trim4 trim5 lock arkose_bias
+
+* Eight channel loads, each output through a current meter
+Vm0 ch0 iout0 0
+Vm1 ch1 iout1 0
+Vm2 ch2 iout2 0
+Vm3 ch3 iout3 0
+Vm4 ch4 iout4 0
+Vm5 ch5 iout5 0
+Vm6 ch6 iout6 0
+Vm7 ch7 iout7 0
+Xch0 vddch 0 ch0 cm cm out0 ab_channel
+Xch1 vddch 0 ch1 cm cm out1 ab_channel
+Xch2 vddch 0 ch2 cm cm out2 ab_channel
+Xch3 vddch 0 ch3 cm cm out3 ab_channel
+Xch4 vddch 0 ch4 cm cm out4 ab_channel
+Xch5 vddch 0 ch5 cm cm out5 ab_channel
+Xch6 vddch 0 ch6 cm cm out6 ab_channel
+Xch7 vddch 0 ch7 cm cm out7 ab_channel
+
+* Logic outputs see a small pad load
+Clock lock 0 20f
+
+.include benches/lib/ab_channel.spice
+.include cells/ab_logic.spice
+.include cells/arkose_bias.spice
+
+.control
+save v(lock) i(vdda) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+tran 2n 90u 0 10n uic
+
+* Lock time from each ramp's start (0 and 56 us)
+meas tran tlock1 when v(lock)=0.8 rise=1
+meas tran tlock2 when v(lock)=0.8 rise=2
+let lock1_us = tlock1 * 1e6
+let lock2_us = (tlock2 - 56u) * 1e6
+echo "lock_us = $&lock1_us"
+echo "lock_us = $&lock2_us"
+
+* Output currents 1 us after each lock
+let t1 = tlock1 + 1u
+let t2 = tlock2 + 1u
+foreach k 0 1 2 3 4 5 6 7
+  meas tran ia find i(vm$k) at=t1
+  meas tran ib find i(vm$k) at=t2
+  let ia_ua = ia * 1e6
+  let ib_ua = ib * 1e6
+  echo "iout_min_ua = $&ia_ua"
+  echo "iout_min_ua = $&ib_ua"
+end
+
+* Supply current over 2 us after each lock
+let t1e = t1 + 2u
+let t2e = t2 + 2u
+meas tran idd1 avg i(vdda) from=t1 to=t1e
+meas tran idd2 avg i(vdda) from=t2 to=t2e
+let idd1_ua = -idd1 * 1e6
+let idd2_ua = -idd2 * 1e6
+echo "idd_ua = $&idd1_ua"
+echo "idd_ua = $&idd2_ua"
+
+* Lock code of each search
+let code1 = 0
+let code2 = 0
+foreach b 0 1 2 3 4 5
+  meas tran ca find v(trim$b) at=t1
+  meas tran cb find v(trim$b) at=t2
+  let code1 = code1 + (ca gt 0.8) * 2^$b
+  let code2 = code2 + (cb gt 0.8) * 2^$b
+end
+echo "lock_code = $&code1"
+echo "lock_code = $&code2"
+.endc
+.end

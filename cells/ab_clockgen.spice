@@ -1,0 +1,127 @@
+* ARKOSE-BIAS clock generator
+
+.subckt ab_clockgen vdda vss clk cal_en rst_req flip_req dump_req strobe_req clk_int p1 p1b p1s p1sb p2 p2b rst flip dump strobe
+
+* Receive the clock pin
+Xreceive1 clk vss vss vdda vdda clk_bar sky130_fd_sc_hd__inv_1
+Xreceive2 clk_bar vss vss vdda vdda clk_int sky130_fd_sc_hd__inv_1
+
+* Stop the delay line while cal_en is low
+Xgate clk_int cal_en vss vss vdda vdda clk_gate sky130_fd_sc_hd__and2_1
+
+* Start the delay line at each clock edge and end it at phi2, so that the phases
+* do not depend on the clock's high time when the delays stretch at the slow corner
+Xstart clk_gate vdda tap5_bar vss vss vdda vdda start sky130_fd_sc_hd__dfrtp_1
+Xstartbar start vss vss vdda vdda start_bar sky130_fd_sc_hd__inv_1
+
+* Delay stages: a weak pull-up charges the ramp through res_high_po into a MIM
+* capacitor, a minimum pull-down resets it at once, so only rising edges are delayed.
+* The long-L receivers keep crowbar current low on the slow ramps. Each stage starts
+* from the sharp kit-cell edge that ends the phase before it, so that every gap holds
+* one RC delay at every corner.
+
+* Delay stage 1, phi1 start (gap after phi2)
+* Size for 2.5 ns: about 100 kOhm into 18 fF of MIM and the resistor's own capacitance
+XMcharge1 charge1 start_bar vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR1 charge1 ramp1 vss sky130_fd_pr__res_high_po W=0.35 L=100
+XMreset1 ramp1 start_bar vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC1 ramp1 vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3
+XMsense1n slow1 ramp1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsense1p slow1 ramp1 vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtap1 slow1 vss vss vdda vdda tap1 sky130_fd_sc_hd__inv_1
+Xtap1bar tap1 vss vss vdda vdda tap1_bar sky130_fd_sc_hd__inv_1
+
+* Delay stage 2, phi1 end
+* Size for 20 ns: about 680 kOhm into 32 fF of MIM and the resistor's own capacitance
+XMcharge2 charge2 tap1_bar vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR2 charge2 ramp2 vss sky130_fd_pr__res_high_po W=0.35 L=690
+XMreset2 ramp2 tap1_bar vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2 ramp2 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XMsense2n slow2 ramp2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsense2p slow2 ramp2 vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtap2 slow2 vss vss vdda vdda tap2 sky130_fd_sc_hd__inv_1
+Xtap2bar tap2 vss vss vdda vdda tap2_bar sky130_fd_sc_hd__inv_1
+
+* Delay stage 3, phi1s start
+* Size for 2.5 ns as stage 1
+XMcharge3 charge3 tap2_bar vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR3 charge3 ramp3 vss sky130_fd_pr__res_high_po W=0.35 L=100
+XMreset3 ramp3 tap2_bar vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC3 ramp3 vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3
+XMsense3n slow3 ramp3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsense3p slow3 ramp3 vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtap3 slow3 vss vss vdda vdda tap3 sky130_fd_sc_hd__inv_1
+Xtap3bar tap3 vss vss vdda vdda tap3_bar sky130_fd_sc_hd__inv_1
+
+* Delay stage 4, phi1s end
+* Size for 10 ns: about 350 kOhm into 32 fF of MIM
+XMcharge4 charge4 tap3_bar vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR4 charge4 ramp4 vss sky130_fd_pr__res_high_po W=0.35 L=350
+XMreset4 ramp4 tap3_bar vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC4 ramp4 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XMsense4n slow4 ramp4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsense4p slow4 ramp4 vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtap4 slow4 vss vss vdda vdda tap4 sky130_fd_sc_hd__inv_1
+Xtap4bar tap4 vss vss vdda vdda tap4_bar sky130_fd_sc_hd__inv_1
+
+* Delay stage 5, phi2 start and the delay line's end
+* Size for 2.5 ns as stage 1
+XMcharge5 charge5 tap4_bar vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR5 charge5 ramp5 vss sky130_fd_pr__res_high_po W=0.35 L=100
+XMreset5 ramp5 tap4_bar vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC5 ramp5 vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3
+XMsense5n slow5 ramp5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsense5p slow5 ramp5 vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtap5 slow5 vss vss vdda vdda tap5 sky130_fd_sc_hd__inv_1
+Xtap5bar tap5 vss vss vdda vdda tap5_bar sky130_fd_sc_hd__inv_1
+
+* Decode the raw phases for retiming
+Xp1raw tap1 tap2_bar vss vss vdda vdda p1_raw_bar sky130_fd_sc_hd__nand2_1
+Xp1sraw tap3 tap4_bar vss vss vdda vdda p1s_raw_bar sky130_fd_sc_hd__nand2_1
+Xp1srawinv p1s_raw_bar vss vss vdda vdda p1s_raw sky130_fd_sc_hd__inv_1
+
+* Retime the requests on raw phi1s, strobe on its falling edge
+Xretime_rst p1s_raw rst_req vss vss vdda vdda rst sky130_fd_sc_hd__dfxtp_1
+Xretime_flip p1s_raw flip_req vss vss vdda vdda flip sky130_fd_sc_hd__dfxtp_1
+Xretime_dump p1s_raw dump_req vss vss vdda vdda dump sky130_fd_sc_hd__dfxtp_1
+Xretime_strobe p1s_raw_bar strobe_next vss vss vdda vdda strobe sky130_fd_sc_hd__dfxtp_1
+
+* Leave strobe high once cal_en falls, because the delay line runs one more period
+* after lock and a low strobe would restart the latch's preamplifier
+Xstrobe_req_bar strobe_req vss vss vdda vdda strobe_req_bar sky130_fd_sc_hd__inv_1
+Xstrobe_next strobe_req_bar cal_en vss vss vdda vdda strobe_next sky130_fd_sc_hd__nand2_1
+
+* Enable the phases at the end of raw phi1, so that no runt pulse leaves the gates.
+* The flop stops them from phi1s of count 15 (dump_req high) and clears while cal_en is low.
+Xdump_req_bar dump_req vss vss vdda vdda dump_req_bar sky130_fd_sc_hd__inv_1
+Xrun p1_raw_bar dump_req_bar cal_en vss vss vdda vdda run sky130_fd_sc_hd__dfrtp_1
+
+* Gate and drive phi1, inv_2 for the switch gates of the capacitor
+Xp1gate tap1 tap2_bar run vss vss vdda vdda p1_gate_bar sky130_fd_sc_hd__nand3_1
+Xp1drive p1_gate_bar vss vss vdda vdda p1 sky130_fd_sc_hd__inv_2
+Xp1bdrive p1 vss vss vdda vdda p1b sky130_fd_sc_hd__inv_2
+
+* Gate and drive phi1s
+Xp1sgate tap3 tap4_bar run vss vss vdda vdda p1s_gate_bar sky130_fd_sc_hd__nand3_1
+Xp1sdrive p1s_gate_bar vss vss vdda vdda p1s sky130_fd_sc_hd__inv_2
+Xp1sbdrive p1s vss vss vdda vdda p1sb sky130_fd_sc_hd__inv_2
+
+* Gate and drive phi2, from the end of the delay line to the next clock edge
+Xp2gate start_bar run vss vss vdda vdda p2_gate_bar sky130_fd_sc_hd__nand2_1
+Xp2drive p2_gate_bar vss vss vdda vdda p2 sky130_fd_sc_hd__inv_2
+Xp2bdrive p2 vss vss vdda vdda p2b sky130_fd_sc_hd__inv_2
+
+* Add estimated wire loads
+Cw_clk_int clk_int vss 3f
+Cw_p1 p1 vss 5f
+Cw_p1b p1b vss 5f
+Cw_p1s p1s vss 5f
+Cw_p1sb p1sb vss 5f
+Cw_p2 p2 vss 5f
+Cw_p2b p2b vss 5f
+Cw_rst rst vss 3f
+Cw_flip flip vss 3f
+Cw_dump dump vss 3f
+Cw_strobe strobe vss 3f
+
+.ends ab_clockgen

@@ -1,0 +1,115 @@
+* ARKOSE-BIAS integrator
+.subckt ab_integrator vdda vss vbp cal_en rst flip dump rout vg vout vref
+
+* Control complements
+Xinvenable cal_en vss vss vdda vdda cal_enb sky130_fd_sc_hd__inv_1
+Xinvreset rst vss vss vdda vdda rstb sky130_fd_sc_hd__inv_1
+Xinvflip flip vss vss vdda vdda flipb sky130_fd_sc_hd__inv_1
+
+* Gate vbp into a local bias, pulled to vdda when cal_en is low
+XMgaten vbp cal_en vbpi vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgatep vbp cal_enb vbpi vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpullup vbpi cal_en vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* NMOS bias, 2 uA into a diode
+XMnbiasref nbias vbpi vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMnbiasdiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnbiasoff nbias cal_enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* First stage tail, 10 uA
+XMtail tail vbpi vdda vdda sky130_fd_pr__pfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* First stage pair in weak inversion, vg inverting
+* W x L of 40 um2 keeps the pair's offset near 1.7 mV sigma, which adds straight to the latch's.
+XMin_vg mirror vg tail tail sky130_fd_pr__pfet_01v8_lvt W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMin_ref stage1 vref tail tail sky130_fd_pr__pfet_01v8_lvt W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+
+* First stage mirror load, short so that the gate of the second stage stays small
+XMmirror mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMmirrorout stage1 mirror vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Second stage, 70 uA, fourteen mirror units
+XMstage2 vout stage1 vss vss sky130_fd_pr__nfet_01v8_lvt W=14 L=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
+
+* Second stage load, 70 uA from a 4 uA PMOS diode
+XMloadref vpload nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMloaddiode vpload vpload vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMloadoff vpload cal_en vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMload vout vpload vdda vdda sky130_fd_pr__pfet_01v8 W=70 L=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
+
+* Miller compensation, 60 fF with a nulling resistor
+* The small Cc sets the OTA's unity-gain frequency near 200 MHz. The virtual ground then lags the replica's ramp by under 2% of the step.
+XCc vout ccmid sky130_fd_pr__cap_mim_m3_1 W=2.83 L=2.83
+XRz ccmid stage1 vss sky130_fd_pr__res_high_po W=0.35 L=135
+
+* Reference level, vref = 2 uA x 325 kOhm, follower and diode at the same current density
+XMvrefbias vrgate vbpi vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMvrefdiode vrgate vrgate vrres vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRset1 vrres rs1 vss sky130_fd_pr__res_high_po W=0.35 L=108
+XRset2 rs1 rs2 vss sky130_fd_pr__res_high_po W=0.35 L=108
+XRset3 rs2 vss vss sky130_fd_pr__res_high_po W=0.35 L=108
+
+* Decouple the follower's gate, so that its output stays resistive up to the clock rate
+XCgate vrgate vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+
+* Source vref from an NMOS follower, 12 uA, about 300 uS
+XMfollower vdda vrgate vref vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMfollowersink vref nbias vss vss sky130_fd_pr__nfet_01v8 W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XCdecouple vref vss sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36
+
+* Break-before-make flip, each side rises only after the other has fallen through four inverters
+Xnorstraight flip crossed_late vss vss vdda vdda straight sky130_fd_sc_hd__nor2_1
+Xnorcrossed flipb straight_late vss vss vdda vdda crossed sky130_fd_sc_hd__nor2_1
+Xdelays1 straight vss vss vdda vdda straight_d1 sky130_fd_sc_hd__inv_1
+Xdelays2 straight_d1 vss vss vdda vdda straight_d2 sky130_fd_sc_hd__inv_1
+Xdelays3 straight_d2 vss vss vdda vdda straight_d3 sky130_fd_sc_hd__inv_1
+Xdelays4 straight_d3 vss vss vdda vdda straight_late sky130_fd_sc_hd__inv_1
+Xdelayc1 crossed vss vss vdda vdda crossed_d1 sky130_fd_sc_hd__inv_1
+Xdelayc2 crossed_d1 vss vss vdda vdda crossed_d2 sky130_fd_sc_hd__inv_1
+Xdelayc3 crossed_d2 vss vss vdda vdda crossed_d3 sky130_fd_sc_hd__inv_1
+Xdelayc4 crossed_d3 vss vss vdda vdda crossed_late sky130_fd_sc_hd__inv_1
+
+* Virtual ground load, 0.8 pF
+* Load vg on purpose. It cuts the feedback factor in hold, when the switched capacitor is away, to that of phase 2, so that one compensation serves both states and the OTA can run near 300 MHz.
+XCvg vg vss sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7
+
+* Cint, 0.4 pF between plates X and Y
+XCint platex platey sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+
+* Straight, X to vg and Y to vout
+* Size the flip switches for about 300 Ohm, since their resistance in series with Cint costs phase margin in hold.
+XMsxn platex straight vg vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMsxp platex straight_d1 vg vdda sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMsyn platey straight vout vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMsyp platey straight_d1 vout vdda sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* Crossed, X to vout and Y to vg
+XMcxn platex crossed vout vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMcxp platex crossed_d1 vout vdda sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMcyn platey crossed vg vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMcyp platey crossed_d1 vg vdda sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* Reset through 10 kOhm
+* Discharge Cint through a resistor rather than a bare switch. A short would put the OTA in unity gain with the 5 pF on vg at its output, where the two-stage loop oscillates. The resistor keeps Cint in the loop near crossover and clears the last reset packet to 0.1% before the window opens.
+XMrstn platex rst rstmid vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrstp platex rstb rstmid vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRrst rstmid platey vss sky130_fd_pr__res_high_po W=0.35 L=10.7
+
+* Replica output steering, to the dump in reset as well
+* Dump the replica's current during reset too. Through the reset resistor it would leave gm x Vs x R on Cint at the window's start, a signal-dependent error near 0.7%.
+Xnorsteer rst dump vss vss vdda vdda tovg sky130_fd_sc_hd__nor2_1
+Xinvsteer tovg vss vss vdda vdda todump sky130_fd_sc_hd__inv_1
+XMtovgn rout tovg vg vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtovgp rout todump vg vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtodumpn rout todump vref vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtodumpp rout tovg vref vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Estimated wire loads
+Cw_vg vg vss 5f
+Cw_vout vout vss 5f
+Cw_vref vref vss 5f
+Cw_stage1 stage1 vss 3f
+Cw_mirror mirror vss 3f
+Cw_tail tail vss 3f
+Cw_vbpi vbpi vss 5f
+.ends

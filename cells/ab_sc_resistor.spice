@@ -1,0 +1,36 @@
+* ARKOSE-BIAS switched capacitor
+.subckt ab_sc_resistor vdda vss vtp vtn vinp vinn vg vref p1 p1b p1s p1sb p2 p2b
+
+* Switched capacitor, 1.2 pF between plates A and B
+XCsc platea plateb sky130_fd_pr__cap_mim_m3_1 W=24.35 L=24.35
+
+* Phase 1, plates to the step taps near 0.4 V
+XMp1a vtp p1 platea vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMp1b vtn p1 plateb vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Half-size dummies on the plate side of each phase 1 switch
+* Cancel the phase 1 injection on the plates. The plates' common mode has only their parasitics to hold it, so the injection moves it by tens of mV, and phase 1s passes that shift to the replica's gates.
+XMdummy_p1a platea p1b platea vss sky130_fd_pr__nfet_01v8_lvt W=0.8 L=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMdummy_p1b plateb p1b plateb vss sky130_fd_pr__nfet_01v8_lvt W=0.8 L=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+
+* Phase 1s, plates to the replica's hold nodes
+XMp1sa platea p1s vinp vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMp1sb plateb p1s vinn vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Half-size dummies on both sides of each phase 1s switch
+XMdummy_pa platea p1sb platea vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdummy_ip vinp p1sb vinp vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdummy_pb plateb p1sb plateb vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdummy_in vinn p1sb vinn vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Phase 2, plate A to the virtual ground and plate B to vref
+* Use transmission gates, since the plates sit near vref where an NMOS alone is weak at ss, -20 C, 1.6 V.
+XMp2an platea p2 vg vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMp2ap platea p2b vg vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMp2bn plateb p2 vref vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMp2bp plateb p2b vref vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Estimated wire loads
+Cw_platea platea vss 5f
+Cw_plateb plateb vss 5f
+.ends
