@@ -127,7 +127,9 @@ def environment():
 
 
 def run(deck_text, name, folder):
-    # Run one deck in batch mode and return its log
+    # Run one deck in batch mode, on one thread, and return its log
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     deck = os.path.join(folder, name + ".sp")
     log = os.path.join(folder, name + ".log")
     with open(deck, "w") as handle:

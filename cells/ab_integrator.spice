@@ -20,7 +20,7 @@ XMnbiasoff nbias cal_enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0
 XMtail tail vbpi vdda vdda sky130_fd_pr__pfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * First stage pair in weak inversion, vg inverting
-* W x L of 40 um2 keeps the pair's offset near 1.7 mV sigma, which adds straight to the latch's.
+* W x L of 80 um2 keeps the pair's offset near 1.7 mV sigma, which adds straight to the latch's.
 XMin_vg mirror vg tail tail sky130_fd_pr__pfet_01v8_lvt W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMin_ref stage1 vref tail tail sky130_fd_pr__pfet_01v8_lvt W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
@@ -37,8 +37,8 @@ XMloaddiode vpload vpload vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as
 XMloadoff vpload cal_en vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMload vout vpload vdda vdda sky130_fd_pr__pfet_01v8 W=70 L=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
 
-* Miller compensation, 60 fF with a nulling resistor
-* The small Cc sets the OTA's unity-gain frequency near 200 MHz. The virtual ground then lags the replica's ramp by under 2% of the step.
+* Miller compensation, 16 fF with a 135 kOhm zero resistor
+* Keep Cc small, so that the OTA's unity-gain frequency stays above 500 MHz. The virtual ground lags the replica's ramp by gm x Cc / (gm1 x Cint) of the step, under 1% here, and that lag is a gain error of every packet that the chop does not cancel.
 XCc vout ccmid sky130_fd_pr__cap_mim_m3_1 W=2.83 L=2.83
 XRz ccmid stage1 vss sky130_fd_pr__res_high_po W=0.35 L=135
 
@@ -69,8 +69,8 @@ Xdelayc2 crossed_d1 vss vss vdda vdda crossed_d2 sky130_fd_sc_hd__inv_1
 Xdelayc3 crossed_d2 vss vss vdda vdda crossed_d3 sky130_fd_sc_hd__inv_1
 Xdelayc4 crossed_d3 vss vss vdda vdda crossed_late sky130_fd_sc_hd__inv_1
 
-* Virtual ground load, 0.8 pF
-* Load vg on purpose. It cuts the feedback factor in hold, when the switched capacitor is away, to that of phase 2, so that one compensation serves both states and the OTA can run near 300 MHz.
+* Virtual ground load, 4 pF
+* Load vg on purpose. It cuts the feedback factor in hold, when the switched capacitor is away, close to that of phase 2, so that one compensation serves both states at this unity-gain frequency.
 XCvg vg vss sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7
 
 * Cint, 0.4 pF between plates X and Y

@@ -13,12 +13,12 @@ XMinp fold vinp tail tail sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd
 XMinn mirror vinn tail tail sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Mirror load, small for speed
-* Keep the mirror pole near 1.5 ns. A slow mirror lags the output at each chop, and the lag is lost charge that reads as 1.6% of gm at W=2 L=4.
+* Keep the mirror pole near 1 ns. A slow mirror lags the output at each chop, and the lag is lost charge that reads as about 1.2% of gm at W=2 L=4.
 XMmirror mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMmirrorout fold mirror vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Fold the output current through a small common-gate cascode
-* Hold the fold node near 0.25 V, so that rout works from about 0.4 V up and covers vref at every corner.
+* Hold the fold node near 0.4 V, so that rout works from about 0.5 V up and covers vref at every corner.
 XMsink fold nbias vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcascode rout vcn fold vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsource rout vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

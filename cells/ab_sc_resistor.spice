@@ -8,10 +8,10 @@ XCsc platea plateb sky130_fd_pr__cap_mim_m3_1 W=24.35 L=24.35
 XMp1a vtp p1 platea vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp1b vtn p1 plateb vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Half-size dummies on the plate side of each phase 1 switch
+* Dummies on the plate side of each phase 1 switch, 0.7 of its width
 * Cancel the phase 1 injection on the plates. The plates' common mode has only their parasitics to hold it, so the injection moves it by tens of mV, and phase 1s passes that shift to the replica's gates.
-XMdummy_p1a platea p1b platea vss sky130_fd_pr__nfet_01v8_lvt W=0.8 L=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMdummy_p1b plateb p1b plateb vss sky130_fd_pr__nfet_01v8_lvt W=0.8 L=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMdummy_p1a platea p1b platea vss sky130_fd_pr__nfet_01v8_lvt W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMdummy_p1b plateb p1b plateb vss sky130_fd_pr__nfet_01v8_lvt W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * Phase 1s, plates to the replica's hold nodes
 XMp1sa platea p1s vinp vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -25,10 +25,11 @@ XMdummy_in vinn p1sb vinn vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 
 
 * Phase 2, plate A to the virtual ground and plate B to vref
 * Use transmission gates, since the plates sit near vref where an NMOS alone is weak at ss, -20 C, 1.6 V.
-XMp2an platea p2 vg vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMp2ap platea p2b vg vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMp2bn plateb p2 vref vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMp2bp plateb p2b vref vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Keep them small, since half of plate A's parasitic capacitance adds to the packet as if it were part of XCsc.
+XMp2an platea p2 vg vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMp2ap platea p2b vg vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMp2bn plateb p2 vref vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMp2bp plateb p2b vref vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Estimated wire loads
 Cw_platea platea vss 5f
