@@ -46,10 +46,48 @@ Replica output fold
    cascode with its own 1 uA source and sink, so rout can sit anywhere from 0.6 V to 0.2 V below
    vdda. This costs about 2 uA above the replica's 4.8 uA budget.
 
-Integrator current in the search
-   The integrator draws more than the 20 uA of the plan during the search, for the reason given
-   under "Packet gain error" below. The specification bounds supply current only when locked,
-   and the integrator is off after lock.
+Two-stage integrator
+   The integrator OTA is a two-stage Miller amplifier that draws about 95 uA during the search,
+   where the architecture has a single stage of 20 uA. The virtual ground must follow the
+   replica's current, and the error it leaves at the end of each phi2 is a gain error of every
+   packet that the chop cannot cancel (see "Packet gain error" below). The specification bounds
+   supply current only when locked, and the amplifier is off after lock.
+
+Capacitor on the virtual ground
+   A 4 pF capacitor on vg brings the feedback factor with phi2 open close to its value with phi2
+   closed, so that one compensation holds 60 degrees of phase margin in both states.
+
+Reset through a resistor
+   Reset shorts Cint through 10 kOhm, because a hard short puts 5 pF on the output of the two
+   stages, which then oscillate. The replica's current is dumped during reset as well, since
+   through that resistor it would leave gm x Vs x R on Cint.
+
+Differential hold capacitor
+   The replica's hold capacitor is one 0.2 pF MIM between vinp and vinn. With capacitors to
+   ground, the switches' charge injection pulled the gates' common mode down to 0.27 V at tt and
+   0.20 V at ff_hot, and gm fell by 6%. Dummies on the plate side of the phi1 switches remove most
+   of what is left.
+
+Replica current
+   The replica draws 7.9 uA against the 4.8 uA of the plan, for its 1.2 uA fold source and sink
+   and 0.5 uA of cascode bias. The locked supply current still has a wide margin.
+
+Latch preamplifier
+   The latch has a cascoded, resistor-loaded preamplifier ahead of the StrongARM stage. It draws
+   about 3 uA during the search and nothing after lock. Without it the StrongARM's kickback
+   landed unequally on vout (0.15 to 0.3 pF) and on vref (1 pF, decoupled), and the latch read
+   wrong by tens of millivolts. The preamplifier makes the kick common to both inputs.
+
+Phase enable
+   The phases are enabled by a flop clocked at the end of raw phi1, from dump_req low and cal_en
+   high, rather than by the retimed dump. This avoids runt phi1s pulses. Phi1s and phi2 of count
+   15 and phi1 of count 0 are suppressed, and the phases resume at phi1s of count 0, while rst is
+   still high.
+
+Phase durations
+   The phase widths follow res_high_po, cap_mim_m3_1 and the receiver threshold. They stretch by
+   about 1.45 at ss_cold and shrink by about 0.75 at ff_hot (phi1 of 29.9 ns and 15.7 ns, phi2 of
+   43.5 ns and 70.8 ns). Order and non-overlap hold at both.
 
 Design failures
 ---------------
@@ -99,13 +137,44 @@ vref follower out of headroom
 Packet gain error
    The first core balanced 14.7% above f x C at tt. While the replica's current flows, a
    single-stage OTA of transconductance gm needs an input error of I_rep (1 + C_L / Cint) / gm to
-   carry it, so the virtual ground ends each phi2 about 3.5 mV from vref in the sign of the chop.
-   The plates keep C times that error, each packet comes out about 9.5% large, and the chop does
-   not cancel it. The loop then trims gm to about f C / (1 - f C (1 + C_L / Cint) / gm), 7 to 10%
-   high with 165 uS. The integrator's transconductance in the search was raised and the load on
-   vout cut, so that this error falls to a few percent.
+   carry it, so the virtual ground ended each phi2 about 3.5 mV from vref in the sign of the
+   chop. The plates kept C times that error, each packet came out about 9.5% large, and the chop
+   does not cancel it. With a two-stage OTA the lag is gm_rep Cc / (gm1 Cint) of the step, which
+   needs a unity-gain frequency above 500 MHz. The two-stage integrator brings the core's balance
+   to 2.9% above f x C at tt, 3.6% at ss_cold and 4.7% at ff_hot (core run, bench bias).
+
+Slow replica mirror
+   A replica mirror of W = 2 um and L = 4 um (4.8 ns) lost charge at each chop, about 1.2% of gm.
+   A smaller mirror brings the loss to 0.5%.
+
+Replica offset current
+   A narrow fold sink scaled its current by 1.7 and gave an offset current as large as the signal.
+   Matched 1 to 1 sink and source devices cut it from 0.46 uA to 0.09 uA.
+
+Integrator loop bench had no bias point
+   The first loop bench forced the flip switches and found no operating point at ss_cold,
+   because Cint gives no DC feedback. The bench now closes the loop at DC through a 1 GH
+   inductor, breaks it between vout and Cint, and injects voltage and current in turn.
 
 ref_ok current check tripped low
    The current check first tripped at 15 to 30% of nominal because the start-up sense device was
    too strong against its pull-up. Narrowed to W = 1.4 um it trips at 42 to 55%, and the start-up
    leg still turns fully off (5 pA at ff_hot).
+
+Latch favoured its last decision
+   The kit nand2 SR latch loaded the two StrongARM outputs differently depending on the held
+   state, so the latch favoured its previous decision by more than 1 mV. Equal inverter buffers
+   ahead of a NOR SR latch fixed it.
+
+Phases overlapped at ss_cold
+   The delay line was first reset by the clock's falling edge. At ss_cold phi1s outlived the
+   clock's high time and overlapped phi2. A one-shot start flop that the last stage resets
+   fixed it.
+
+Phase gap shrank at ss_cold
+   The gap from phi1s to phi2 fell to 1.1 ns at ss_cold, because each stage started from a slow
+   receiver edge. Each stage now starts from a kit inverter's edge.
+
+Latch drew current after lock
+   After lock the delay line ran one more period, which dropped strobe and restarted the
+   preamplifier, 3.4 uA in all. strobe is now held high while cal_en is low.
