@@ -83,11 +83,23 @@ def code_at(time, bits, instant, level):
     return sum((value_at(time, bit, instant) > level) << k for k, bit in enumerate(bits))
 
 
-def packet_ratios(time, sample, transfer, plate_a, plate_b, gate_p, gate_n, level, least_step):
-    # Compare each packet's charge with C x Vs held by the replica
+def windows(starts, ends):
+    # Pair each window's start with the first end after it
+    pairs = []
+    for start in starts:
+        closing = [end for end in ends if end > start]
+        if closing and not (pairs and pairs[-1][1] == closing[0]):
+            pairs.append((start, closing[0]))
+    return pairs
+
+
+def packet_ratios(time, sample, transfer, plate_a, plate_b, gate_p, gate_n, level, least_step, spans):
+    # Compare each packet's charge with C x Vs held by the replica, inside the spans
     ratios = []
     ends = crossings(time, transfer, level, rising=False)
     for sampled in crossings(time, sample, level, rising=False):
+        if not any(start <= sampled <= end for start, end in spans):
+            continue
         later = [end for end in ends if end > sampled]
         if not later:
             break
@@ -102,15 +114,12 @@ def packet_ratios(time, sample, transfer, plate_a, plate_b, gate_p, gate_n, leve
     return ratios
 
 
-def largest_excursion(time, output, reference, starts, ends):
-    # Largest distance of output from reference inside the windows
+def largest_excursion(time, output, reference, spans):
+    # Largest distance of output from reference inside the spans
     largest = None
-    for start in starts:
-        closing = [end for end in ends if end > start]
-        if not closing:
-            break
+    for start, end in spans:
         for k, instant in enumerate(time):
-            if start <= instant <= closing[0]:
+            if start <= instant <= end:
                 distance = abs(output[k] - reference[k])
                 if largest is None or distance > largest:
                     largest = distance

@@ -45,7 +45,7 @@ Clock lock 0 20f
 .control
 save v(lock) i(vdda) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 2n 90u 0 10n uic
+tran 2n 90u 0 2n uic
 
 * Lock time from each ramp's start (0 and 56 us)
 meas tran tlock1 when v(lock)=0.8 rise=1

@@ -8,12 +8,13 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import (MeasureError, code_at, crossings, first_rise, gm_error_pct,
-                     largest_excursion, packet_ratios, read_figures, read_wrdata, value_at)
+                     largest_excursion, packet_ratios, read_figures, read_wrdata, value_at, windows)
 
 CLOCK_HZ = 10e6
-LOOP_STOP_US = 19.5
+LOOP_STOP_US = 17.5
 SETTLE_AFTER_LOCK_US = 0.5
 CHANNELS = 8
+DECIDED_BITS = 6
 
 LOOP_VECTORS = ["v(lock)", "v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)", "v(trim4)", "v(trim5)",
                 "v(xdut.vout)", "v(xdut.vref)", "v(xdut.p1s)", "v(xdut.p2)", "v(xdut.rst)",
@@ -48,7 +49,7 @@ Clock lock 0 20f
 
 .control
 save {vectors}
-tran 1n {stop}u 0 5n
+tran 1n {stop}u 0 2n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
@@ -195,25 +196,26 @@ def loop_figures(wave, vdd):
     bits = [wave[f"v(trim{k})"] for k in range(6)]
     code = code_at(time, bits, lock + SETTLE_AFTER_LOCK_US * 1e-6, half)
 
-    ratios = packet_ratios(time, wave["v(xdut.p1s)"], wave["v(xdut.p2)"],
-                           wave["v(xdut.xsc.platea)"], wave["v(xdut.xsc.plateb)"],
-                           wave["v(xdut.vinp)"], wave["v(xdut.vinn)"], half, 0.01)
-
+    # Keep the six deciding windows, from reset release to the dump
     starts = crossings(time, wave["v(xdut.rst)"], half, rising=False)
     ends = crossings(time, wave["v(xdut.dump)"], half, rising=True)
-    excursion = largest_excursion(time, wave["v(xdut.vout)"], wave["v(xdut.vref)"], starts, ends)
+    spans = [span for span in windows(starts, ends) if span[1] < lock][-DECIDED_BITS:]
+    if len(spans) != DECIDED_BITS:
+        raise MeasureError(f"{len(spans)} deciding windows before lock")
 
-    # Compare vout at the window's end with vout half a clock later
+    ratios = packet_ratios(time, wave["v(xdut.p1s)"], wave["v(xdut.p2)"],
+                           wave["v(xdut.xsc.platea)"], wave["v(xdut.xsc.plateb)"],
+                           wave["v(xdut.vinp)"], wave["v(xdut.vinn)"], half, 0.01, spans)
+    excursion = largest_excursion(time, wave["v(xdut.vout)"], wave["v(xdut.vref)"], spans)
+
+    # Compare vout at each window's end with vout at the strobe, a phi1s later
     drift = 0.0
-    for end in ends:
-        if end + 50e-9 < time[-1]:
-            moved = value_at(time, wave["v(xdut.vout)"], end + 50e-9) - value_at(time, wave["v(xdut.vout)"], end)
-            drift = max(drift, abs(moved))
+    for start, end in spans:
+        moved = value_at(time, wave["v(xdut.vout)"], end + 10e-9) - value_at(time, wave["v(xdut.vout)"], end)
+        drift = max(drift, abs(moved))
 
     # Take vref as the mean over the last window
-    last = [k for k, instant in enumerate(time) if starts and starts[-1] <= instant <= lock]
-    if not last:
-        raise MeasureError("no window before lock")
+    last = [k for k, instant in enumerate(time) if spans[-1][0] <= instant <= spans[-1][1]]
     vref = sum(wave["v(xdut.vref)"][k] for k in last) / len(last)
     return {"lock_us": lock * 1e6, "lock_code": code, "packet_ratio_min": min(ratios),
             "packet_ratio_max": max(ratios), "packets": len(ratios),

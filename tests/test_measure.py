@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 from measure import (MeasureError, code_at, crossings, first_rise, gm_error_pct, largest_excursion,
-                     packet_ratios, read_figures, read_wrdata, value_at)
+                     packet_ratios, read_figures, read_wrdata, value_at, windows)
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
@@ -68,15 +68,20 @@ def two_packets(step, kept):
 def test_packet_ratio_of_a_known_packet():
     # A packet that leaves 5% of Vs behind carries 0.95 of C x Vs, with either sign of step
     for step in [0.04, -0.04]:
-        ratios = packet_ratios(*two_packets(step, 0.05), 0.9, 0.01)
+        ratios = packet_ratios(*two_packets(step, 0.05), 0.9, 0.01, [(0.0, 1e-6)])
         assert ratios == pytest.approx([0.95, 0.95], abs=1e-6)
-    ratios = packet_ratios(*two_packets(0.04, 0.5), 0.9, 0.01)
+    ratios = packet_ratios(*two_packets(0.04, 0.5), 0.9, 0.01, [(0.0, 1e-6)])
     assert ratios == pytest.approx([0.5, 0.5], abs=1e-6)
 
 
-def test_packet_ratio_needs_a_step():
+def test_packet_ratio_needs_a_step_inside_a_span():
     with pytest.raises(MeasureError):
-        packet_ratios(*two_packets(0.001, 0.05), 0.9, 0.01)
+        packet_ratios(*two_packets(0.001, 0.05), 0.9, 0.01, [(0.0, 1e-6)])
+    # The second packet alone lies inside a span that starts at 50 ns
+    ratios = packet_ratios(*two_packets(0.04, 0.05), 0.9, 0.01, [(50e-9, 1e-6)])
+    assert ratios == pytest.approx([0.95], abs=1e-6)
+    with pytest.raises(MeasureError):
+        packet_ratios(*two_packets(0.04, 0.05), 0.9, 0.01, [(2e-6, 3e-6)])
 
 
 def test_largest_excursion_takes_either_sign():
@@ -86,12 +91,19 @@ def test_largest_excursion_takes_either_sign():
     upward_first = [0.7, 0.78, 0.7, 0.58, 0.7, 0.7, 0.7, 0.7, 0.7, 0.7]
     downward_first = [0.7, 0.58, 0.7, 0.78, 0.7, 0.7, 0.7, 0.7, 0.7, 0.7]
     for output in [upward_first, downward_first]:
-        assert largest_excursion(time, output, reference, [0.0], [5e-9]) == pytest.approx(0.12)
+        assert largest_excursion(time, output, reference, [(0.0, 5e-9)]) == pytest.approx(0.12)
     # An excursion outside the window does not count
     late = [0.7] * 6 + [1.5] + [0.7] * 3
-    assert largest_excursion(time, late, reference, [0.0], [5e-9]) == pytest.approx(0.0)
+    assert largest_excursion(time, late, reference, [(0.0, 5e-9)]) == pytest.approx(0.0)
     with pytest.raises(MeasureError):
-        largest_excursion(time, late, reference, [], [5e-9])
+        largest_excursion(time, late, reference, [])
+
+
+def test_windows_pair_starts_with_ends():
+    # Two windows, a stray start inside the second, and a start with no end
+    spans = windows([1.0, 5.0, 6.0, 9.0], [3.0, 7.0])
+    assert spans == [(1.0, 3.0), (5.0, 7.0)]
+    assert windows([], [3.0]) == []
 
 
 def test_gm_error_against_f_times_c():
