@@ -3,7 +3,7 @@
 CONFIG := signoff/arkose_bias.toml
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES := startup trim supply match ripple ref_startup integrator_loop
+BENCHES := startup trim supply match ripple ref_startup integrator_loop ref_supply dac_sweep array_headroom
 
 .PHONY: all test signoff $(addprefix bench-,$(BENCHES)) clean
 

@@ -1,8 +1,8 @@
 ARKOSE-BIAS start-up from two supply ramps
 
 * Supplies: 10 us ramp, lock, drop, 20 us at 0 V, second 10 us ramp
-Vdda vdda 0 PWL(0 0 10u {vdd} 35u {vdd} 36u 0 56u 0 66u {vdd})
-Vddd vddd 0 PWL(0 0 10u {vdd} 35u {vdd} 36u 0 56u 0 66u {vdd})
+Vdda vdda 0 PWL(0 0 10u {vdd} 31u {vdd} 32u 0 52u 0 62u {vdd})
+Vddd vddd 0 PWL(0 0 10u {vdd} 31u {vdd} 32u 0 52u 0 62u {vdd})
 Ven en vdda 0
 
 * Channel supply, apart from vdda
@@ -45,13 +45,13 @@ Clock lock 0 20f
 .control
 save v(lock) i(vdda) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 2n 90u 0 2n uic
+tran 0.5n 84u 0 0.5n uic
 
-* Lock time from each ramp's start (0 and 56 us)
+* Lock time from each ramp's start (0 and 52 us)
 meas tran tlock1 when v(lock)=0.8 rise=1
 meas tran tlock2 when v(lock)=0.8 rise=2
 let lock1_us = tlock1 * 1e6
-let lock2_us = (tlock2 - 56u) * 1e6
+let lock2_us = (tlock2 - 52u) * 1e6
 echo "lock_us = $&lock1_us"
 echo "lock_us = $&lock2_us"
 

@@ -49,7 +49,7 @@ Clock lock 0 20f
 
 .control
 save {vectors}
-tran 1n {stop}u 0 2n
+tran 0.5n {stop}u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
@@ -226,8 +226,10 @@ def loop_figures(wave, vdd):
 def held(env, root, code, vref):
     # Measure gm, C and every channel's unity-gain frequency at the held code
     folder = env["SIGNOFF_DIR"]
+    # Close each channel at DC through 1 GH, open at AC, so that its offset cannot rail it
     gain_channels = "\n".join(
-        f"Vn{k} cg{k} jout{k} 0\nXcg{k} vddch 0 cg{k} stim cm gout{k} ab_channel" for k in range(CHANNELS))
+        f"Vn{k} cg{k} jout{k} 0\nXcg{k} vddch 0 cg{k} stim fb{k} gout{k} ab_channel\n"
+        f"Lfb{k} gout{k} fb{k} 1G\nCfb{k} fb{k} 0 1" for k in range(CHANNELS))
     fixed = "\n".join(f"Vk{k} kout{k} 0 0.9" for k in range(CHANNELS))
     ugf = "\n".join(
         f"meas ac ugf{k} when vdb(gout{k})=0 fall=1\nlet ugf{k}_khz = ugf{k} / 1k\necho \"ugf_khz = $&ugf{k}_khz\""

@@ -178,3 +178,16 @@ Phase gap shrank at ss_cold
 Latch drew current after lock
    After lock the delay line ran one more period, which dropped strobe and restarted the
    preamplifier, 3.4 uA in all. strobe is now held high while cal_en is low.
+
+Benches lost decisions at long time steps
+   With ngspice's time step capped at 5 ns, the kit flip-flops that retime rst, flip, dump and
+   strobe toggled with a steady input, and the first whole-loop run locked 10% high. Capped at
+   2 ns, the flops mostly behaved, but the latch still read a +21 mV window as low and one strobe
+   came twice. Capped at 0.5 ns, every retimed edge and every decision of the same run was clean.
+   The trim and startup benches therefore cap the step at 0.5 ns, which sets their CPU time.
+
+Stretch limit of gm missed at ss_cold
+   The whole loop locks 2.5% above f x C at tt, 4.5% at ss_cold and 0.4% at ff_hot (trim bench,
+   schematic). The first cut meets the 8% limit at the three corners and the 4% stretch limit at
+   tt and ff_hot only. The residual is mostly the packet gain error described above, which is
+   largest where the integrator is slowest.
