@@ -191,3 +191,18 @@ Stretch limit of gm missed at ss_cold
    schematic). The first cut meets the 8% limit at the three corners and the 4% stretch limit at
    tt and ff_hot only. The residual is mostly the packet gain error described above, which is
    largest where the integrator is slowest.
+
+Output current follows 100 kHz supply ripple
+   The output current moves 198%/V of 100 kHz ripple on vdda at tt (ripple bench), against the
+   1%/V stretch limit, although it moves only 0.5%/V at DC. The reference alone, loaded by one
+   W = 8 um, L = 2 um copy, moves 21%/V (scratch run of the reference with 10 mV of ripple), so
+   most of the response comes from the DAC and the array. The response earlier showed twice the
+   ripple frequency, which points at a rectifying path. The cause is not found yet.
+
+Channel unity-gain frequency spreads with mismatch
+   In the fixed-seed trim run at tt, the replica's gm stays within 6.2% of f x C in all ten
+   samples, but the channels' unity-gain frequencies spread from 358.8 kHz to 462.3 kHz, and 24
+   of the 80 channels fall outside 380 kHz +-12%. The replica's NMOS mirror load (W = 1 um,
+   L = 1 um, kept small for speed at each chop) and the channels' own loads set replica-to-channel
+   mismatch of several percent, far above the 3% of the plan. Larger loads, with the replica's
+   speed restored another way, are the next step.

@@ -34,7 +34,33 @@ ngspice through d_cosim and Verilator.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from a schematic simulation of the transistor netlists, with the SAR
+co-simulated, run by `signoff sim signoff/arkose_bias.toml BENCH --corner CORNER` (the bench is
+named in the table). Mismatch figures use signoff's fixed seeds at tt. No figure comes from an
+extracted layout or from the model yet, since neither exists.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| gm after trim, error from f x C of the capacitor's own value | within 8% | +2.50% (code 30) | +4.52% (code 29) | +0.43% (code 24) | trim |
+| gm after trim, 10 mismatch samples | within 8% | +0.48 to +6.15% | | | trim |
+| gm after trim (stretch) | within 4% | met | missed, +4.52% | met | trim |
+| gm before trim, code 32 (reported only) | none | +4.80% | +8.52% | +12.60% | trim |
+| Channel unity-gain frequency after trim | 334.4 to 425.6 kHz | 403.3 kHz | 418.7 kHz | 383.6 kHz | trim |
+| Channel unity-gain frequency, 10 mismatch samples | 334.4 to 425.6 kHz | missed, 358.8 to 462.3 kHz | | | trim |
+| Lock after each 10 us ramp, from the ramp's start | 30 us or less | 24.1 us (code 30) | 26.1 us (code 29) | 22.9 us (code 24) | startup |
+| Least output current 1 us after each lock | 1.2 uA or more | 2.61 uA | 2.64 uA | 2.59 uA | startup |
+| vdda current after lock, outputs and logic excluded | 40 uA or less at tt | 19.97 uA | 18.25 uA | 24.54 uA | startup |
+| Reference core current 10 us after each ramp | 1.0 uA or more | 2.02 uA | 1.60 uA | 2.63 uA | ref_startup |
+| Output shift, vdda 1.6 to 2.0 V, code 0, 32, 63, output at 0.45 and 1.2 V | under 2% | 0.196% | 0.187% | 0.232% | supply |
+| Output mismatch sigma, code 32, 30 samples | 2% or less | 1.11% | | | match |
+| Integrator loop phase margin, worse state | 60 deg or more | 65.9 deg | 62.8 deg | 62.4 deg | integrator_loop |
+| Output ripple per volt of 100 kHz supply ripple (stretch) | under 1%/V | missed, 198%/V | missed, 316%/V | missed, 116%/V | ripple |
+
+The trim and startup figures come from the `signoff run` of CI at the commit that added the
+unity-feedback bias of the bench channels, and the other figures from `signoff sim` runs of the
+same circuits. Both searches of the startup bench end on the code that the trim bench finds at
+the same corner. The rows of the model, the logic bench, the reset test, the OpenROAD flow
+and the array's area have no bench yet and stand in `signoff/pending`.
 
 ## Running it
 
@@ -60,7 +86,15 @@ Every bench has its own target (`make bench-trim CORNER=ss_cold`), and `make sig
 whole sign-off. CI runs `.ci/run`, which builds the logic from source, runs the tests and then
 `signoff run` on each configuration in `signoff/`.
 
-CPU_TIMES
+## Run time
+
+The benches cap ngspice's time step at 0.5 ns, because longer steps let the kit flip-flops and
+the latch resolve wrongly (see the design notes). One typical trim run, the search from a settled
+supply plus the held-code measurements, takes about 16 CPU-minutes, and one startup run with its
+two searches about 40 CPU-minutes, against the 3 and 6 of the plan. The whole of CI took 56
+minutes on 8 cores, of which 53 were `signoff run`, about 330 CPU-minutes in all. On a 2-core
+machine it would take about 165 minutes, over the 120-minute bound, so the run time is an open
+item of the next design step.
 
 ## Files
 
