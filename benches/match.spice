@@ -18,34 +18,20 @@ Xdut vdda 0 en trim0 trim1 trim2 trim3 trim4 trim5 lock
 + iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 vinp vinn rout ab_bias_path
 
 * Eight channel loads through current meters
-Vm0 ch0 iout0 0
-Vm1 ch1 iout1 0
-Vm2 ch2 iout2 0
-Vm3 ch3 iout3 0
-Vm4 ch4 iout4 0
-Vm5 ch5 iout5 0
-Vm6 ch6 iout6 0
-Vm7 ch7 iout7 0
-Xch0 vddch 0 ch0 cm cm out0 ab_channel
-Xch1 vddch 0 ch1 cm cm out1 ab_channel
-Xch2 vddch 0 ch2 cm cm out2 ab_channel
-Xch3 vddch 0 ch3 cm cm out3 ab_channel
-Xch4 vddch 0 ch4 cm cm out4 ab_channel
-Xch5 vddch 0 ch5 cm cm out5 ab_channel
-Xch6 vddch 0 ch6 cm cm out6 ab_channel
-Xch7 vddch 0 ch7 cm cm out7 ab_channel
+Xloads vddch 0 iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 cm ab_channel_bank
 
 .include benches/lib/ab_code.spice
 .include benches/lib/ab_bias_path.spice
 .include benches/lib/ab_channel.spice
+.include benches/lib/ab_channel_bank.spice
 
 .control
-save i(vm0) i(vm1)
+save i(v.xloads.vm0) i(v.xloads.vm1)
 tran 20n 12u 0 100n uic
 
 * Difference of the first two outputs
-meas tran i0 avg i(vm0) from=10u to=12u
-meas tran i1 avg i(vm1) from=10u to=12u
+meas tran i0 avg i(v.xloads.vm0) from=10u to=12u
+meas tran i1 avg i(v.xloads.vm1) from=10u to=12u
 let mismatch = 100 * (i0 - i1) / ((i0 + i1) / 2)
 echo "iout_mismatch_pct = $&mismatch"
 .endc

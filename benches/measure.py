@@ -155,3 +155,81 @@ def read_figures(text, names):
     if missing:
         raise MeasureError(f"the log lacks {', '.join(missing)}")
     return figures
+
+
+def held_logic(cell_text, code, locked, level):
+    # Replace the co-simulated SAR by fixed levels, keeping every kit buffer in its place
+    lines = cell_text.splitlines()
+    starts = [k for k, line in enumerate(lines) if line.lower().startswith(".subckt ab_logic")]
+    ends = [k for k, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(starts) != 1 or not ends or ends[-1] < starts[0]:
+        raise MeasureError("the logic cell has no single ab_logic subcircuit")
+    if not 0 <= code <= 63:
+        raise MeasureError(f"code {code} lies outside 0 to 63")
+
+    # Drop the bridges, the co-simulation and their models with their continuation lines
+    kept, dropping = [], False
+    for line in lines[starts[0]:ends[-1]]:
+        word = line.strip().lower()
+        if word.startswith("+"):
+            if not dropping:
+                kept.append(line)
+            continue
+        dropping = word.startswith("a") or word.startswith(".model")
+        if not dropping:
+            kept.append(line)
+
+    # Drive each raw output from a source
+    nets = sorted({field for line in kept[1:] if not line.strip().startswith("*")
+                   for field in line.split() if field.endswith("_raw")})
+    wanted = [f"trim{k}_raw" for k in range(6)] + ["lock_raw"]
+    missing = [net for net in wanted if net not in nets]
+    if missing:
+        raise MeasureError(f"the logic cell lacks {', '.join(missing)}")
+    sources = []
+    for net in nets:
+        high = net == "lock_raw" and locked
+        if net.startswith("trim"):
+            high = bool(code >> int(net[4:-4]) & 1)
+        sources.append(f"Vheld_{net} {net} vss {level if high else 0}")
+    return "\n".join(kept + ["* Held levels in place of the SAR"] + sources + [".ends ab_logic", ""])
+
+
+def largest_difference(first, second):
+    # Largest distance between two sets of named values, with the name that sets it
+    if not first or set(first) != set(second):
+        raise MeasureError("the two sets of values do not name the same nodes")
+    name = max(sorted(first), key=lambda key: abs(first[key] - second[key]))
+    return name, abs(first[name] - second[name])
+
+
+def fit_tone(time, values, frequency, start, stop):
+    # Fit offset, slope and one tone by least squares over whole periods, return amplitude and mean
+    periods = (stop - start) * frequency
+    if stop <= start or abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise MeasureError(f"{start:.4g} s to {stop:.4g} s is not a whole number of periods")
+    if len(time) != len(values):
+        raise MeasureError("time and values differ in length")
+    if not time or time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"the record does not cover {start:.4g} s to {stop:.4g} s")
+    picked = [(t, v) for t, v in zip(time, values) if start <= t < stop]
+    if len(picked) < 16:
+        raise MeasureError("too few points for a fit")
+
+    # Build and solve the normal equations of offset, slope, sine and cosine
+    omega = 2 * math.pi * frequency
+    middle = (start + stop) / 2
+    rows = [[1.0, t - middle, math.sin(omega * t), math.cos(omega * t)] for t, _ in picked]
+    matrix = [[sum(row[i] * row[j] for row in rows) for j in range(4)] for i in range(4)]
+    vector = [sum(row[i] * v for row, (_, v) in zip(rows, picked)) for i in range(4)]
+    for column in range(4):
+        pivot = max(range(column, 4), key=lambda r: abs(matrix[r][column]))
+        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
+        vector[column], vector[pivot] = vector[pivot], vector[column]
+        for r in range(4):
+            if r != column:
+                factor = matrix[r][column] / matrix[column][column]
+                matrix[r] = [a - factor * b for a, b in zip(matrix[r], matrix[column])]
+                vector[r] -= factor * vector[column]
+    solution = [vector[k] / matrix[k][k] for k in range(4)]
+    return math.hypot(solution[2], solution[3]), solution[0]

@@ -18,32 +18,19 @@ Xdut vdda vddd 0 en clk iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
 + trim0 trim1 trim2 trim3 trim4 trim5 lock arkose_bias
 
 * Eight channel loads, each output through a current meter
-Vm0 ch0 iout0 0
-Vm1 ch1 iout1 0
-Vm2 ch2 iout2 0
-Vm3 ch3 iout3 0
-Vm4 ch4 iout4 0
-Vm5 ch5 iout5 0
-Vm6 ch6 iout6 0
-Vm7 ch7 iout7 0
-Xch0 vddch 0 ch0 cm cm out0 ab_channel
-Xch1 vddch 0 ch1 cm cm out1 ab_channel
-Xch2 vddch 0 ch2 cm cm out2 ab_channel
-Xch3 vddch 0 ch3 cm cm out3 ab_channel
-Xch4 vddch 0 ch4 cm cm out4 ab_channel
-Xch5 vddch 0 ch5 cm cm out5 ab_channel
-Xch6 vddch 0 ch6 cm cm out6 ab_channel
-Xch7 vddch 0 ch7 cm cm out7 ab_channel
+Xloads vddch 0 iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 cm ab_channel_bank
 
 * Logic outputs see a small pad load
 Clock lock 0 20f
 
 .include benches/lib/ab_channel.spice
+.include benches/lib/ab_channel_bank.spice
 .include cells/ab_logic.spice
 .include cells/arkose_bias.spice
 
 .control
-save v(lock) i(vdda) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
+save v(lock) i(vdda) i(v.xloads.vm0) i(v.xloads.vm1) i(v.xloads.vm2) i(v.xloads.vm3)
++ i(v.xloads.vm4) i(v.xloads.vm5) i(v.xloads.vm6) i(v.xloads.vm7)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 tran 0.5n 84u 0 0.5n uic
 
@@ -55,12 +42,15 @@ let lock2_us = (tlock2 - 52u) * 1e6
 echo "lock_us = $&lock1_us"
 echo "lock_us = $&lock2_us"
 
-* Output currents 1 us after each lock
+* Output currents averaged from 1 us to 2 us after each lock
+* Average over a window, since a single point of a uic transient can read ringing.
 let t1 = tlock1 + 1u
 let t2 = tlock2 + 1u
+let t1w = t1 + 1u
+let t2w = t2 + 1u
 foreach k 0 1 2 3 4 5 6 7
-  meas tran ia find i(vm$k) at=t1
-  meas tran ib find i(vm$k) at=t2
+  meas tran ia avg i(v.xloads.vm$k) from=t1 to=t1w
+  meas tran ib avg i(v.xloads.vm$k) from=t2 to=t2w
   let ia_ua = ia * 1e6
   let ib_ua = ib * 1e6
   echo "iout_min_ua = $&ia_ua"

@@ -6,9 +6,20 @@ Xinvenable cal_en vss vss vdda vdda cal_enb sky130_fd_sc_hd__inv_1
 Xinvreset rst vss vss vdda vdda rstb sky130_fd_sc_hd__inv_1
 Xinvflip flip vss vss vdda vdda flipb sky130_fd_sc_hd__inv_1
 
-* Gate vbp into a local bias, pulled to vdda when cal_en is low
-XMgaten vbp cal_en vbpi vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgatep vbp cal_enb vbpi vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Copy vbp, 0.5 uA, steered to a dump while cal_en is low
+* Keep the copy in saturation at all times and switch nothing on vbp. Gating vbp itself shared the idle
+* bias node's charge with vbp at each cal_en edge and pulled the reference's current check low.
+XMcopy copy vbp vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMsteer_on copy cal_en local_n vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsteer_off copy cal_enb dump_n vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdump dump_n dump_n vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Local PMOS diode at the level of vbp, off and pulled to vdda while cal_en is low
+* Equal W=8 L=8 copy and diode put vbpi on the level of vbp at the same current.
+XMlocal_n local_n local_n vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlocal_sink vbpi local_n vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlocal_p vbpi vbpi vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMlocal_off local_n cal_enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpullup vbpi cal_en vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS bias, 2 uA into a diode
@@ -112,4 +123,5 @@ Cw_stage1 stage1 vss 3f
 Cw_mirror mirror vss 3f
 Cw_tail tail vss 3f
 Cw_vbpi vbpi vss 5f
+Cw_local_n local_n vss 2f
 .ends

@@ -7,8 +7,10 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
-from measure import (MeasureError, code_at, crossings, first_rise, gm_error_pct, largest_excursion,
-                     packet_ratios, read_figures, read_wrdata, value_at, windows)
+from measure import (MeasureError, code_at, crossings, first_rise, fit_tone, gm_error_pct, held_logic,
+                     largest_difference, largest_excursion, packet_ratios, read_figures, read_wrdata,
+                     value_at, windows)
+import ripple_fit
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
@@ -143,3 +145,129 @@ def test_read_wrdata_refuses_bad_tables(tmp_path):
         read_wrdata(os.path.join(CASES, "wrdata_garbled.txt"), ["v(a)"])
     with pytest.raises(MeasureError):
         read_wrdata(os.path.join(CASES, "wrdata_short_row.txt"), ["v(a)"])
+
+
+def tone(amplitude, mean, slope=0.0, phase=0.0, stop=30e-6, count=3001):
+    # Sample mean + slope t + amplitude sin(2 pi 100 kHz t + phase)
+    time = grid(stop, count)
+    values = [mean + slope * t + amplitude * math.sin(2 * math.pi * 100e3 * t + phase) for t in time]
+    return time, values
+
+
+def test_fit_tone_reads_amplitude_and_mean():
+    # A 30 nA tone on 2.4 uA reads 30 nA at any phase, and a drift does not leak into it
+    for phase in [0.0, 1.0, math.pi / 2]:
+        time, values = tone(30e-9, 2.4e-6, phase=phase)
+        amplitude, mean = fit_tone(time, values, 100e3, 10e-6, 30e-6)
+        assert amplitude == pytest.approx(30e-9, rel=1e-3)
+        assert mean == pytest.approx(2.4e-6, rel=1e-6)
+    time, values = tone(30e-9, 2.4e-6, slope=0.01)
+    assert fit_tone(time, values, 100e3, 10e-6, 30e-6)[0] == pytest.approx(30e-9, rel=1e-3)
+    time, values = tone(0.0, 2.4e-6, slope=0.01)
+    assert fit_tone(time, values, 100e3, 10e-6, 30e-6)[0] < 1e-12
+    # Twice the amplitude reads twice as much
+    time, values = tone(60e-9, 2.4e-6)
+    assert fit_tone(time, values, 100e3, 10e-6, 30e-6)[0] == pytest.approx(60e-9, rel=1e-3)
+
+
+def test_fit_tone_refuses_bad_spans():
+    time, values = tone(30e-9, 2.4e-6)
+    with pytest.raises(MeasureError):
+        fit_tone(time, values, 100e3, 10e-6, 25e-6)
+    with pytest.raises(MeasureError):
+        fit_tone(time, values, 100e3, 10e-6, 40e-6)
+    with pytest.raises(MeasureError):
+        fit_tone(time, values[:-1], 100e3, 10e-6, 30e-6)
+
+
+def write_meters(path, amplitudes):
+    # Write a wrdata table of eight meters, each 2.4 uA with its own tone
+    time = grid(30e-6, 3001)
+    names = [f"i(v.xloads.vm{k})" for k in range(8)]
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time"] + names) + "\n")
+        for t in time:
+            row = [-2.4e-6 + a * math.sin(2 * math.pi * 100e3 * t) for a in amplitudes]
+            handle.write(" ".join(f"{v:.12e}" for v in [t] + row) + "\n")
+
+
+def test_ripple_response_in_percent_per_volt(tmp_path):
+    # 1% of the current for 10 mV of supply ripple is 100 %/V, and 2% is 200 %/V
+    amplitudes = [0.024e-6] * 4 + [0.048e-6] * 4
+    write_meters(tmp_path / "ripple.txt", amplitudes)
+    figures = ripple_fit.response(str(tmp_path / "ripple.txt"))
+    assert figures[:4] == pytest.approx([100.0] * 4, rel=1e-3)
+    assert figures[4:] == pytest.approx([200.0] * 4, rel=1e-3)
+    with pytest.raises(MeasureError):
+        ripple_fit.response(os.path.join(CASES, "wrdata_ramp.txt"))
+
+
+def test_ripple_main_refuses_ripple_in_the_still_record(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_meters(tmp_path / "ripple.txt", [0.024e-6] * 8)
+    write_meters(tmp_path / "still.txt", [0.0] * 8)
+    assert ripple_fit.main() == 0
+    assert "iout_ripple_pct_per_v = 100" in capsys.readouterr().out
+    write_meters(tmp_path / "still.txt", [0.0] * 7 + [0.024e-6])
+    with pytest.raises(MeasureError):
+        ripple_fit.main()
+    (tmp_path / "still.txt").unlink()
+    with pytest.raises(MeasureError):
+        ripple_fit.main()
+
+
+LOGIC_CELL = """* logic
+.subckt ab_logic vddd vss clk_int dec trim0 trim1 trim2 trim3 trim4 trim5 lock cal_en
+Asar [clk_int dec]
++ [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d lock_d cal_en_d] sar_model
+.model sar_model d_cosim simulation="lib.so"
+Xb0 trim0_raw vss vss vddd vddd trim0 sky130_fd_sc_hd__buf_2
+Xb1 trim1_raw vss vss vddd vddd trim1 sky130_fd_sc_hd__buf_2
+Xb2 trim2_raw vss vss vddd vddd trim2 sky130_fd_sc_hd__buf_2
+Xb3 trim3_raw vss vss vddd vddd trim3 sky130_fd_sc_hd__buf_2
+Xb4 trim4_raw vss vss vddd vddd trim4 sky130_fd_sc_hd__buf_2
+Xb5 trim5_raw vss vss vddd vddd trim5 sky130_fd_sc_hd__buf_2
+Xlock lock_raw vss vss vddd vddd lock sky130_fd_sc_hd__buf_2
+Xcal cal_en_raw vss vss vddd vddd cal_en sky130_fd_sc_hd__buf_2
+.ends ab_logic
+"""
+
+
+def held_levels(text):
+    # Map each held source's net to its level
+    return {line.split()[1]: float(line.split()[3]) for line in text.splitlines()
+            if line.startswith("Vheld_")}
+
+
+def test_held_logic_drives_the_code_least_significant_bit_first():
+    # Code 35 sets bits 0, 1 and 5, not its mirror 49
+    text = held_logic(LOGIC_CELL, 35, True, 1.8)
+    levels = held_levels(text)
+    assert [levels[f"trim{k}_raw"] for k in range(6)] == [1.8, 1.8, 0, 0, 0, 1.8]
+    assert levels["lock_raw"] == 1.8 and levels["cal_en_raw"] == 0
+    assert "Asar" not in text and "d_cosim" not in text and "trim5_d" not in text
+    # Every buffer stays, in its order
+    buffers = [line.split()[0] for line in text.splitlines() if line.startswith("X")]
+    assert buffers == ["Xb0", "Xb1", "Xb2", "Xb3", "Xb4", "Xb5", "Xlock", "Xcal"]
+    assert held_levels(held_logic(LOGIC_CELL, 32, False, 1.6))["lock_raw"] == 0
+
+
+def test_held_logic_refuses_bad_cells():
+    with pytest.raises(MeasureError):
+        held_logic(LOGIC_CELL.replace("Xb3 trim3_raw", "Xb3 trim3_x"), 35, True, 1.8)
+    with pytest.raises(MeasureError):
+        held_logic("* empty\n", 35, True, 1.8)
+    with pytest.raises(MeasureError):
+        held_logic(LOGIC_CELL, 64, True, 1.8)
+
+
+def test_largest_difference_in_either_order():
+    search = {"v(vbp)": 0.6710, "v(iout0)": 0.8160, "v(iout1)": 0.8171}
+    held = {"v(vbp)": 0.6712, "v(iout0)": 0.8155, "v(iout1)": 0.8171}
+    for first, second in [(search, held), (held, search)]:
+        name, distance = largest_difference(first, second)
+        assert name == "v(iout0)" and distance == pytest.approx(0.0005)
+    with pytest.raises(MeasureError):
+        largest_difference(search, {"v(vbp)": 0.6710})
+    with pytest.raises(MeasureError):
+        largest_difference({}, {})
