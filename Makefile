@@ -7,9 +7,10 @@ BENCHES := startup trim supply match ripple ref_startup integrator_loop ref_supp
 
 .PHONY: all test signoff $(addprefix bench-,$(BENCHES)) clean
 
-all: rtl
+all: rtl layout
 
 include rtl/build.mk
+include layout/build.mk
 
 # Run the tests that CI runs
 test:
