@@ -3,7 +3,7 @@
 CONFIG := signoff/arkose_bias.toml
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES := startup trim supply match ripple ref_startup integrator_loop ref_supply dac_sweep array_headroom
+BENCHES := startup trim supply match ripple ref_startup integrator_loop ref_supply dac_sweep array_headroom cal_enable en_pulse ramp_slow
 
 .PHONY: all test signoff $(addprefix bench-,$(BENCHES)) clean
 
@@ -26,3 +26,29 @@ signoff: rtl
 
 clean:
 	rm -rf build
+
+# Recorded runs outside CI, each written with the commit that made it
+RECORDS := benches/records
+CROSSINGS := benches/crossings.toml
+CROSSING_CORNERS := ss_cold,ss_cold_2v0,ff_hot_1v6,ff_hot,tt_passives_high,tt_passives_low
+BLOCK_BENCHES := ref_startup ref_supply dac_sweep array_headroom integrator_loop cal_enable supply
+RECORD_HEADER = echo "Recorded by make $@ at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"
+
+.PHONY: crossings crossings-trim recorded-runs
+
+# Run each block's shortest bench at the corners and crossings
+crossings: rtl layout
+	@mkdir -p $(RECORDS)
+	{ $(RECORD_HEADER); signoff sim $(CROSSINGS) $(BLOCK_BENCHES) --corner $(CROSSING_CORNERS) -j 4 --out build/crossings 2>&1; } | tee $(RECORDS)/crossings.txt
+
+# Run the whole trim loop at the corners and crossings
+crossings-trim: rtl layout
+	@mkdir -p $(RECORDS)
+	{ $(RECORD_HEADER); signoff sim $(CROSSINGS) trim --corner $(CROSSING_CORNERS),tt --samples 0 -j 4 --out build/crossings_trim 2>&1; } | tee $(RECORDS)/crossings_trim.txt
+
+# Pulse en during a search and after lock at tt, and ramp over 60 us at ff_hot
+recorded-runs: rtl layout
+	@mkdir -p $(RECORDS)
+	{ $(RECORD_HEADER); signoff sim $(CONFIG) en_pulse --corner tt --out build/run_en_pulse 2>&1; \
+	  signoff sim $(CONFIG) ramp_slow trim --corner ff_hot --samples 0 -j 2 --out build/run_ramp_slow 2>&1; } \
+	  | tee $(RECORDS)/recorded_runs.txt
