@@ -89,6 +89,13 @@ Phase durations
    about 1.45 at ss_cold and shrink by about 0.75 at ff_hot (phi1 of 29.9 ns and 15.7 ns, phi2 of
    43.5 ns and 70.8 ns). Order and non-overlap hold at both.
 
+Local bias of the calibration blocks
+   The step source and the integrator no longer switch anything on vbp. Each copies vbp through
+   a W = 8 um, L = 8 um device of 0.5 uA that stays in saturation at all times, steered by
+   cal_en either into a local NMOS mirror or into a dump. The local mirror sets a local PMOS
+   diode at the level of vbp, which the block's own devices copy, and cal_en pulls that diode
+   to vdda while the block is idle. This costs 1 uA while locked.
+
 Design failures
 ---------------
 
@@ -193,11 +200,8 @@ Stretch limit of gm missed at ss_cold
    largest where the integrator is slowest.
 
 Output current follows 100 kHz supply ripple
-   The output current moves 198%/V of 100 kHz ripple on vdda at tt (ripple bench), against the
-   1%/V stretch limit, although it moves only 0.5%/V at DC. The reference alone, loaded by one
-   W = 8 um, L = 2 um copy, moves 21%/V (scratch run of the reference with 10 mV of ripple), so
-   most of the response comes from the DAC and the array. The response earlier showed twice the
-   ripple frequency, which points at a rectifying path. The cause is not found yet.
+   The first ripple bench read 198%/V at tt. Most of that was the bench's own ringing, as the
+   note on the ripple bench below explains. The circuit's own response is 3.56%/V at tt.
 
 Channel unity-gain frequency spreads with mismatch
    In the fixed-seed trim run at tt, the replica's gm stays within 6.2% of f x C in all ten
@@ -206,3 +210,34 @@ Channel unity-gain frequency spreads with mismatch
    L = 1 um, kept small for speed at each chop) and the channels' own loads set replica-to-channel
    mismatch of several percent, far above the 3% of the plan. Larger loads, with the replica's
    speed restored another way, are the next step.
+
+cal_en reset its own search
+   At ss and -20 C from 1.8 V up, a search that started from the operating point never left
+   reset. cal_en connected the integrator's idle bias node, held at vdda, straight to vbp, and
+   the step's search source left triode at the same edge. vbp jumped by 77 to 80 mV at each
+   rising edge of cal_en at every corner (cal_enable bench, schematic), and at ss, -20 C with
+   1.8 V and 2.0 V the reference's current check pulled ref_ok low, which reset the SAR and
+   dropped cal_en again. The steered copies and local diodes described above bring the jump to
+   0.18 mV, and ref_ok stays high at tt, ss_cold, ff_hot and at ss, -20 C with 1.8 V and
+   2.0 V (same bench). The trim bench now starts as a chip does, with en rising 0.5 us into a
+   settled supply.
+
+Trim samples measured another chip
+   The trim bench measured gm and the channels in a second deck whose devices came in another
+   order, so a mismatch sample's channels took draws that the search never trimmed. The held
+   deck now lists the whole top level and the eight channels in the order of the search deck,
+   with the SAR replaced by fixed levels behind the same kit buffers, and drives the replica's
+   hold nodes and the switched capacitor's plates from the bench. The bench refuses a sample
+   whose reference level, replica diode or channel diodes differ by more than 0.2 mV between
+   the end of the search and the held deck. In the first runs they differed by 1.5 uV or less
+   (trim bench at tt and two mismatch samples, schematic with the extracted array).
+
+Ripple bench read integration ringing
+   The ripple bench read 198%/V at tt, and about as much with no ripple at all, because a uic
+   start with a 100 ns step rings by about 2% and a peak-to-peak read the ringing. The bench
+   now starts from the operating point, fits offset, slope and the 100 kHz tone over two whole
+   periods, and runs
+   once more with no ripple, which must read under 0.05%/V (it reads about 1e-11%/V). The real
+   response is then 3.56%/V at tt (ripple bench, schematic), as an .ac run of the bias path
+   predicts.
+
