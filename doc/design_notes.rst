@@ -236,8 +236,7 @@ Ripple bench read integration ringing
    The ripple bench read 198%/V at tt, and about as much with no ripple at all, because a uic
    start with a 100 ns step rings by about 2% and a peak-to-peak read the ringing. The bench
    now starts from the operating point, fits offset, slope and the 100 kHz tone over two whole
-   periods, and runs
-   once more with no ripple, which must read under 0.05%/V (it reads about 1e-11%/V). The real
-   response is then 3.56%/V at tt (ripple bench, schematic), as an .ac run of the bias path
-   predicts.
+   periods, and runs once more with no ripple, which must read under 0.05%/V (it reads about
+   1e-11%/V). The real response is then 3.56%/V at tt (ripple bench, schematic), as an .ac run
+   of the bias path predicts.
 
