@@ -26,7 +26,7 @@ Vtaps vtap 0 0.4
 
 * Replica at 2.4 uA with its gates at the common mode, its output on the virtual ground
 Itail ioutr 0 2.4u
-Xrep vdda 0 vbp ioutr vtap vtap rout ab_replica
+Xrep vdda 0 vbp ioutr vtap vtap rout 0 ab_replica
 
 * Latch input
 Clatch vout 0 10f

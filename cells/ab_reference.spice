@@ -34,6 +34,10 @@ XMnb cascode_n cascode_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0
 * Set L=26.5 for 2 uA at tt with both cascodes in place.
 XR1 source vss vss sky130_fd_pr__res_high_po W=0.35 L=26.5
 
+* Cancel supply ripple on vbp
+* Feed 80 fF from vdda into the degeneration node. vbp still has about 40 fF to ground, whose current at 100 kHz would raise the core current, and this capacitor lowers it by as much, so the outputs move 0.5%/V rather than 1.9%/V.
+XCripple source vdda sky130_fd_pr__cap_mim_m3_1 W=6.2 L=6.2
+
 * Start-up sense
 * Three L=20 devices in series limit each pull-up to about 0.2 uA.
 XMpu1a pull1a en_b vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -60,8 +64,8 @@ XMcn2 cur_ok supply_low vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 a
 Xinv_cur cur_ok vss vss vdda vdda low_current sky130_fd_sc_hd__inv_1
 
 * Tail-bias diode copy
-* Scale the channel diode (W=40 L=1 at 2.4 uA) to W=5 L=1 at 0.3 uA.
-XMtd headroom headroom vdda vdda sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Scale the channel diode (W=160 L=4 at 2.4 uA) to W=20 L=4 at 0.3 uA, the same L so that its threshold tracks.
+XMtd headroom headroom vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * Hold the copy low while the core is off, so that it rises into its true level.
 XMhold headroom sense vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMts headroom ngate vss vss sky130_fd_pr__nfet_01v8_lvt W=0.6 L=2 ad=0.17 as=0.17 pd=1.78 ps=1.78
@@ -92,7 +96,7 @@ Xbuf1 ok vss vss vdda vdda ok_b sky130_fd_sc_hd__inv_1
 Xbuf2 ok_b vss vss vdda vdda ref_ok sky130_fd_sc_hd__inv_1
 
 * Estimated wire loads
-Cw_vbp vbp vss 20f
+Cw_vbp vbp vdda 20f
 Cw_ngate ngate vss 5f
 Cw_sense sense vss 2f
 Cw_headroom headroom vss 5f
