@@ -21,7 +21,7 @@ XMmirror_b drain_b mirror vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 ad=0.58 as
 Xinv_swap swap vss vss vdda vdda swap_b sky130_fd_sc_hd__inv_1
 
 * Mirror swap, a diode and b output while swap is low
-* Size each switch for about 1 mV at 1.2 uA, so that it carries the current and sets no voltage.
+* Size each switch for under 4 mV at 1.2 uA, so that it carries the current and sets no voltage.
 XMswitch_a_diode mirror swap_b drain_a vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch_b_output fold swap_b drain_b vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch_b_diode mirror swap drain_b vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
