@@ -3,7 +3,7 @@
 CONFIG := signoff/arkose_bias.toml
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES := startup trim supply match ripple ref_startup integrator_loop ref_supply dac_sweep array_headroom cal_enable en_pulse ramp_slow
+BENCHES := startup trim supply match ripple ref_startup integrator_loop ref_supply dac_sweep array_headroom cal_enable en_pulse ramp_slow replica_held ripple_ac headroom_trip
 
 .PHONY: all test signoff $(addprefix bench-,$(BENCHES)) clean
 
@@ -31,7 +31,7 @@ clean:
 RECORDS := benches/records
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_cold,ss_cold_2v0,ff_hot_1v6,ff_hot,tt_passives_high,tt_passives_low
-BLOCK_BENCHES := ref_startup ref_supply dac_sweep array_headroom integrator_loop cal_enable supply
+BLOCK_BENCHES := ref_startup ref_supply dac_sweep array_headroom integrator_loop cal_enable supply replica_held ripple_ac headroom_trip
 RECORD_HEADER = echo "Recorded by make $@ at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"
 
 .PHONY: crossings crossings-trim recorded-runs

@@ -96,14 +96,27 @@ Vrout xdut.rout 0 {vref}
 Vplatea xdut.xsc.platea 0 DC 0.4 AC 1
 Vplateb xdut.xsc.plateb 0 0.4
 
+* Hold the replica's mirror in one swap state, then in the other
+Vswap xdut.swap 0 0
+
 .control
 op
 {sentinel_lines}
 ac lin 1 1k 1k
-let gm = mag(i(vrout))
+let gm_straight = mag(i(vrout))
+set gm_straight = "$&gm_straight"
 let cap = mag(i(vplateb)) / (2 * pi * 1k)
-echo "gm_s = $&gm"
 echo "cap_f = $&cap"
+
+* Average gm over the two swap states, as each window of the search does
+alter vswap dc = {vdd}
+ac lin 1 1k 1k
+let gm_swapped = mag(i(vrout))
+let gm = ($gm_straight + gm_swapped) / 2
+let swap_pct = 100 * (gm_swapped - $gm_straight) / gm
+echo "gm_s = $&gm"
+echo "gm_swap_pct = $&swap_pct"
+alter vswap dc = 0
 {ugf_lines}
 .endc
 .end
@@ -227,7 +240,7 @@ def held(env, root, code, locked, vref, with_ugf):
                             vdd=env["SIGNOFF_VDD"], outputs=OUTPUTS, gain_outputs=GAIN_OUTPUTS,
                             vref=f"{vref:.4f}", sentinel_lines=sentinel_lines, ugf_lines=ugf_lines)
     log = run(text, f"held_{code}", folder)
-    names = ["gm_s", "cap_f"] + [f"sentinel_{k}" for k in range(len(SENTINELS))]
+    names = ["gm_s", "gm_swap_pct", "cap_f"] + [f"sentinel_{k}" for k in range(len(SENTINELS))]
     figures = read_figures(log, names + (["ugf_khz"] if with_ugf else []))
     figures["sentinels"] = {name: figures[f"sentinel_{k}"][0] for k, name in enumerate(SENTINELS)}
     return figures
@@ -262,6 +275,7 @@ def main():
     print(f"fc_us = {CLOCK_HZ * capacitance * 1e6:.6g}")
     print(f"gm_us = {locked['gm_s'][0] * 1e6:.6g}")
     print(f"gm_error_pct = {gm_error_pct(locked['gm_s'][0], CLOCK_HZ, capacitance):.4f}")
+    print(f"gm_swap_pct = {locked['gm_swap_pct'][0]:.4f}")
     print(f"gm_untrimmed_pct = {gm_error_pct(middle['gm_s'][0], CLOCK_HZ, middle['cap_f'][0]):.4f}")
     ugf = locked["ugf_khz"]
     if len(ugf) != CHANNELS:

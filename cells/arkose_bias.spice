@@ -22,7 +22,7 @@ Xlog vddd vss clk_int en ref_ok dec trim0 trim1 trim2 trim3 trim4 trim5 lock cal
 + rst_req flip_req dump_req strobe_req chop ab_logic
 
 * Estimated wire loads of the nets between blocks
-Cw_vbp vbp vss 20f
+Cw_vbp vbp vdda 20f
 Cw_idac idac vss 10f
 Cw_ioutr ioutr vss 5f
 Cw_vref vref vss 10f
