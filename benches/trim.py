@@ -48,8 +48,9 @@ Clock lock 0 20f
 {channels}
 
 .control
+set xtrtol=3
 save {vectors}
-tran 0.5n {stop}u 0 0.5n
+tran 1.25n {stop}u 0 1.25n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -1,18 +1,27 @@
 * ARKOSE-BIAS clock generator
 
-.subckt ab_clockgen vdda vss clk cal_en rst_req flip_req dump_req strobe_req clk_int p1 p1b p1s p1sb p2 p2b rst flip dump strobe
+.subckt ab_clockgen vdda vss clk cal_en rst_req dump_req run_req flip_req swap_req strobe_req
++ clk_int p1 p1b p1s p1sb p2 p2b rst dump flip swap strobe
 
 * Receive the clock pin
 Xreceive1 clk vss vss vdda vdda clk_bar sky130_fd_sc_hd__inv_1
 Xreceive2 clk_bar vss vss vdda vdda clk_int sky130_fd_sc_hd__inv_1
 
-* Stop the delay line while cal_en is low
-Xgate clk_int cal_en vss vss vdda vdda clk_gate sky130_fd_sc_hd__and2_1
+* Gate the clock with cal_en
+* Use the kit's latch-based gate. It holds cal_en while the clock is high, so the edge
+* on which the logic changes cal_en passes or stops as a whole pulse.
+Xgate clk_int cal_en vss vss vdda vdda clk_gate sky130_fd_sc_hd__dlclkp_1
 
-* Start the delay line at each clock edge and end it at phi2, so that the phases
-* do not depend on the clock's high time when the delays stretch at the slow corner
-Xstart clk_gate vdda tap5_bar vss vss vdda vdda start sky130_fd_sc_hd__dfrtp_1
-Xstartbar start vss vss vdda vdda start_bar sky130_fd_sc_hd__inv_1
+* Run the delay line once a gated edge
+* Toggle at each edge and copy the toggle at the line's end. The line runs while the two
+* differ, so it needs no reset pulse and ends on its own delay even where it outlasts
+* the clock's high time, as at the slow corner.
+Xtoggle clk_gate toggle_bar vss vss vdda vdda toggle toggle_bar sky130_fd_sc_hd__dfxbp_1
+Xset_copy tap5 toggle vss vss vdda vdda copy_set_bar sky130_fd_sc_hd__nand2_1
+Xclear_copy tap5 toggle_bar vss vss vdda vdda copy_clear_bar sky130_fd_sc_hd__nand2_1
+Xhold_copy copy_set_bar copy_bar vss vss vdda vdda copy sky130_fd_sc_hd__nand2_1
+Xhold_copy_bar copy_clear_bar copy vss vss vdda vdda copy_bar sky130_fd_sc_hd__nand2_1
+Xstart toggle copy vss vss vdda vdda start_bar sky130_fd_sc_hd__xnor2_1
 
 * Delay stages: a weak pull-up charges the ramp through res_high_po into a MIM
 * capacitor, a minimum pull-down resets it at once, so only rising edges are delayed.
@@ -75,33 +84,66 @@ XMsense5p slow5 ramp5 vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=
 Xtap5 slow5 vss vss vdda vdda tap5 sky130_fd_sc_hd__inv_1
 Xtap5bar tap5 vss vss vdda vdda tap5_bar sky130_fd_sc_hd__inv_1
 
-* Decode the raw phases for retiming
-Xp1raw tap1 tap2_bar vss vss vdda vdda p1_raw_bar sky130_fd_sc_hd__nand2_1
-Xp1sraw tap3 tap4_bar vss vss vdda vdda p1s_raw_bar sky130_fd_sc_hd__nand2_1
-Xp1srawinv p1s_raw_bar vss vss vdda vdda p1s_raw sky130_fd_sc_hd__inv_1
+* Retime the requests with set-reset latches
+* Set or clear each latch for as long as its tap is high. A transparent latch frees its
+* storage node at every gate edge and flipped under long time steps with a steady input.
+* The logic changes the requests only at the clock edge, while every tap is low.
 
-* Retime the requests on raw phi1s, strobe on its falling edge
-Xretime_rst p1s_raw rst_req vss vss vdda vdda rst sky130_fd_sc_hd__dfxtp_1
-Xretime_flip p1s_raw flip_req vss vss vdda vdda flip sky130_fd_sc_hd__dfxtp_1
-Xretime_dump p1s_raw dump_req vss vss vdda vdda dump sky130_fd_sc_hd__dfxtp_1
-Xretime_strobe p1s_raw_bar strobe_next vss vss vdda vdda strobe sky130_fd_sc_hd__dfxtp_1
+* Retime rst, dump and run in the gap after phi1
+* Delay raw phi1's end by a kit delay cell, so that they change about a fifth of the way
+* into the gap, clear of phi1's end and of phi1s.
+Xdelay_gap tap2 vss vss vdda vdda tap2_late sky130_fd_sc_hd__dlygate4sd3_1
 
-* Leave strobe high once cal_en falls, because the delay line runs one more period
-* after lock and a low strobe would restart the latch's preamplifier
-Xstrobe_req_bar strobe_req vss vss vdda vdda strobe_req_bar sky130_fd_sc_hd__inv_1
-Xstrobe_next strobe_req_bar cal_en vss vss vdda vdda strobe_next sky130_fd_sc_hd__nand2_1
+* rst
+Xreq_bar_rst rst_req vss vss vdda vdda rst_req_bar sky130_fd_sc_hd__inv_1
+Xset_rst tap2_late rst_req vss vss vdda vdda rst_set_bar sky130_fd_sc_hd__nand2_1
+Xclear_rst tap2_late rst_req_bar vss vss vdda vdda rst_clear_bar sky130_fd_sc_hd__nand2_1
+Xhold_rst rst_set_bar rst_bar vss vss vdda vdda rst sky130_fd_sc_hd__nand2_1
+Xhold_rst_bar rst_clear_bar rst vss vss vdda vdda rst_bar sky130_fd_sc_hd__nand2_1
 
-* Enable the phases at the end of raw phi1, so that no runt pulse leaves the gates.
-* The flop stops them from phi1s of count 15 (dump_req high) and clears while cal_en is low.
-Xdump_req_bar dump_req vss vss vdda vdda dump_req_bar sky130_fd_sc_hd__inv_1
-Xrun p1_raw_bar dump_req_bar cal_en vss vss vdda vdda run sky130_fd_sc_hd__dfrtp_1
+* dump
+Xreq_bar_dump dump_req vss vss vdda vdda dump_req_bar sky130_fd_sc_hd__inv_1
+Xset_dump tap2_late dump_req vss vss vdda vdda dump_set_bar sky130_fd_sc_hd__nand2_1
+Xclear_dump tap2_late dump_req_bar vss vss vdda vdda dump_clear_bar sky130_fd_sc_hd__nand2_1
+Xhold_dump dump_set_bar dump_bar vss vss vdda vdda dump sky130_fd_sc_hd__nand2_1
+Xhold_dump_bar dump_clear_bar dump vss vss vdda vdda dump_bar sky130_fd_sc_hd__nand2_1
 
-* Gate and drive phi1, inv_2 for the switch gates of the capacitor
-Xp1gate tap1 tap2_bar run vss vss vdda vdda p1_gate_bar sky130_fd_sc_hd__nand3_1
+* run
+Xreq_bar_run run_req vss vss vdda vdda run_req_bar sky130_fd_sc_hd__inv_1
+Xset_run tap2_late run_req vss vss vdda vdda run_set_bar sky130_fd_sc_hd__nand2_1
+Xclear_run tap2_late run_req_bar vss vss vdda vdda run_clear_bar sky130_fd_sc_hd__nand2_1
+Xhold_run run_set_bar run_bar vss vss vdda vdda run sky130_fd_sc_hd__nand2_1
+Xhold_run_bar run_clear_bar run vss vss vdda vdda run_bar sky130_fd_sc_hd__nand2_1
+
+* Retime the flip and the mirror swap at the opening of raw phi1s
+
+* flip
+Xreq_bar_flip flip_req vss vss vdda vdda flip_req_bar sky130_fd_sc_hd__inv_1
+Xset_flip tap3 flip_req vss vss vdda vdda flip_set_bar sky130_fd_sc_hd__nand2_1
+Xclear_flip tap3 flip_req_bar vss vss vdda vdda flip_clear_bar sky130_fd_sc_hd__nand2_1
+Xhold_flip flip_set_bar flip_bar vss vss vdda vdda flip sky130_fd_sc_hd__nand2_1
+Xhold_flip_bar flip_clear_bar flip vss vss vdda vdda flip_bar sky130_fd_sc_hd__nand2_1
+
+* swap
+Xreq_bar_swap swap_req vss vss vdda vdda swap_req_bar sky130_fd_sc_hd__inv_1
+Xset_swap tap3 swap_req vss vss vdda vdda swap_set_bar sky130_fd_sc_hd__nand2_1
+Xclear_swap tap3 swap_req_bar vss vss vdda vdda swap_clear_bar sky130_fd_sc_hd__nand2_1
+Xhold_swap swap_set_bar swap_bar vss vss vdda vdda swap sky130_fd_sc_hd__nand2_1
+Xhold_swap_bar swap_clear_bar swap vss vss vdda vdda swap_bar sky130_fd_sc_hd__nand2_1
+
+* Retime strobe on the clock's falling edge
+* Strobe at half of clock 15, after the dump at every corner, half a period from the edge
+* that changes strobe_req.
+Xflop_strobe clk_bar strobe_req vss vss vdda vdda strobe sky130_fd_sc_hd__dfxtp_1
+
+* Drive phi1, inv_2 for the switch gates
+* Leave phi1 ungated, since it only charges the floating capacitor from the taps.
+Xp1gate tap1 tap2_bar vss vss vdda vdda p1_gate_bar sky130_fd_sc_hd__nand2_1
 Xp1drive p1_gate_bar vss vss vdda vdda p1 sky130_fd_sc_hd__inv_2
 Xp1bdrive p1 vss vss vdda vdda p1b sky130_fd_sc_hd__inv_2
 
 * Gate and drive phi1s
+* run changes in the gap, about 2 ns before this gate opens.
 Xp1sgate tap3 tap4_bar run vss vss vdda vdda p1s_gate_bar sky130_fd_sc_hd__nand3_1
 Xp1sdrive p1s_gate_bar vss vss vdda vdda p1s sky130_fd_sc_hd__inv_2
 Xp1sbdrive p1s vss vss vdda vdda p1sb sky130_fd_sc_hd__inv_2
@@ -122,6 +164,7 @@ Cw_p2b p2b vss 5f
 Cw_rst rst vss 3f
 Cw_flip flip vss 3f
 Cw_dump dump vss 3f
+Cw_swap swap vss 5f
 Cw_strobe strobe vss 3f
 
 .ends ab_clockgen

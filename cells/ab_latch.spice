@@ -1,21 +1,21 @@
 * ARKOSE-BIAS decision latch
 
-.subckt ab_latch vdda vss strobe vout vref dec
+.subckt ab_latch vdda vss cal_en strobe vout vref dec
 
 * Buffer the latch outputs with equal loads, independent of the held state
 Xbuffer_a out_a vss vss vdda vdda set sky130_fd_sc_hd__inv_1
 Xbuffer_b out_b vss vss vdda vdda clear sky130_fd_sc_hd__inv_1
 
-* Stop the preamplifier once the latch has decided, so that it draws nothing after lock
-Xdone set clear vss vss vdda vdda done_bar sky130_fd_sc_hd__nor2_1
-Xdelay done_bar vss vss vdda vdda done_bar_late sky130_fd_sc_hd__dlygate4sd3_1
-Xdone_late done_bar_late vss vss vdda vdda decided sky130_fd_sc_hd__inv_1
+* Enable the preamplifier from the sequence
+* Run it for the whole search and stop it with cal_en. Gating it from the latch's own
+* decision cut the preamplifier while both outputs were still falling together.
+Xenable_bar cal_en vss vss vdda vdda cal_en_bar sky130_fd_sc_hd__inv_1
 
-* Bias the preamplifier, 1 uA into the diode until the latch has decided
-XMenable bias_top decided vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Bias the preamplifier, 1 uA into the diode while cal_en is high
+XMenable bias_top cal_en_bar vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRbias bias_top bias_n vss sky130_fd_pr__res_high_po W=0.35 L=1100
 XMdiode bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdisable bias_n decided vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdisable bias_n cal_en_bar vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Preamplifier tail, 2 uA
 XMpre_tail pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -13,13 +13,13 @@ Xrep vdda vss vbp ioutr vinp vinn rout ab_replica
 Xstep vdda vss vbp cal_en chop vtp vtn ab_step
 Xsc vdda vss vtp vtn vinp vinn vg vref p1 p1b p1s p1sb p2 p2b ab_sc_resistor
 Xint vdda vss vbp cal_en rst flip dump rout vg vout vref ab_integrator
-Xlat vdda vss strobe vout vref dec ab_latch
+Xlat vdda vss cal_en strobe vout vref dec ab_latch
 
 * Timing and search
-Xclk vdda vss clk cal_en rst_req flip_req dump_req strobe_req clk_int p1 p1b p1s p1sb p2 p2b
-+ rst flip dump strobe ab_clockgen
+Xclk vdda vss clk cal_en rst_req dump_req run_req flip_req swap_req strobe_req
++ clk_int p1 p1b p1s p1sb p2 p2b rst dump flip swap strobe ab_clockgen
 Xlog vddd vss clk_int en ref_ok dec trim0 trim1 trim2 trim3 trim4 trim5 lock cal_en
-+ rst_req flip_req dump_req strobe_req chop ab_logic
++ rst_req dump_req run_req flip_req swap_req strobe_req chop ab_logic
 
 * Estimated wire loads of the nets between blocks
 Cw_vbp vbp vss 20f
@@ -32,6 +32,9 @@ Cw_rout rout vss 5f
 Cw_vtp vtp vss 5f
 Cw_vtn vtn vss 5f
 Cw_clk_int clk_int vss 5f
+
+* Carry the mirror swap to the replica, high swapped
+Cw_swap swap vss 10f
 Cw_iout0 iout0 vss 20f
 Cw_iout1 iout1 vss 20f
 Cw_iout2 iout2 vss 20f

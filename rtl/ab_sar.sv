@@ -9,15 +9,17 @@ module ab_sar (
     output logic       lock,
     output logic       cal_en,
     output logic       rst_req,
-    output logic       flip_req,
     output logic       dump_req,
+    output logic       run_req,
+    output logic       flip_req,
+    output logic       swap_req,
     output logic       strobe_req,
     output logic       chop
 );
 
     localparam logic [5:0] FIRST_TRIAL = 6'b100000;
-    localparam logic [3:0] SETTLE_PERIODS = 4'd4;
-    localparam logic [3:0] LAST_PERIOD = 4'd9;
+    localparam logic [3:0] SETTLE_PERIODS = 4'd3;
+    localparam logic [3:0] LAST_PERIOD = SETTLE_PERIODS + 4'd5;
 
     logic       reset_n_raw;
     logic       reset_n;
@@ -50,7 +52,9 @@ module ab_sar (
         if (bit_index != 3'd0) decided[bit_index - 3'd1] = 1'b1;
     end
 
-    // Step the count, the period and the search
+    // Step the count, the period and the search.
+    // The clock generator retimes each request on an edge of its delay line, so every
+    // request here changes at the clock edge, while the delay line is idle.
     always_ff @(posedge clk_int or negedge reset_n) begin
         if (!reset_n) begin
             count      <= 4'd0;
@@ -59,21 +63,34 @@ module ab_sar (
             lock       <= 1'b0;
             cal_en     <= 1'b0;
             rst_req    <= 1'b0;
-            flip_req   <= 1'b0;
-            chop       <= 1'b0;
             dump_req   <= 1'b0;
+            run_req    <= 1'b0;
+            flip_req   <= 1'b0;
+            swap_req   <= 1'b0;
             strobe_req <= 1'b0;
+            chop       <= 1'b0;
         end else if (!lock) begin
             if (!cal_en) begin
-                cal_en  <= 1'b1;
-                count   <= 4'd0;
-                rst_req <= 1'b1;
+                cal_en   <= 1'b1;
+                count    <= 4'd0;
+                rst_req  <= 1'b1;
+                dump_req <= 1'b1;
+                run_req  <= 1'b1;
             end else begin
-                count      <= count_next;
-                rst_req    <= count_next <= 4'd2;
+                count <= count_next;
+
+                // Hold the replica on its dump from the window's end through reset,
+                // so that reset and dump never change on the same edge
+                rst_req  <= count_next <= 4'd2;
+                dump_req <= count_next == 4'd15 || count_next <= 4'd2;
+
+                // Stop the phases after the window, resume them before reset ends
+                run_req <= count_next != 4'd15;
+
+                // Chop and flip for counts 6 to 11, swap the mirror from 9 until reset
                 flip_req   <= count_next >= 4'd6 && count_next <= 4'd11;
                 chop       <= count_next >= 4'd6 && count_next <= 4'd11;
-                dump_req   <= count_next == 4'd15;
+                swap_req   <= count_next >= 4'd9;
                 strobe_req <= count_next == 4'd15;
 
                 if (count == 4'd15) begin
@@ -86,10 +103,12 @@ module ab_sar (
                         lock       <= 1'b1;
                         cal_en     <= 1'b0;
                         rst_req    <= 1'b0;
-                        flip_req   <= 1'b0;
-                        chop       <= 1'b0;
                         dump_req   <= 1'b0;
+                        run_req    <= 1'b0;
+                        flip_req   <= 1'b0;
+                        swap_req   <= 1'b0;
                         strobe_req <= 1'b0;
+                        chop       <= 1'b0;
                     end
                 end
             end

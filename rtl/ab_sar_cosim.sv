@@ -3,7 +3,7 @@
 // Keep one input vector and one output vector, because vlnggen reorders ports.
 module ab_sar_cosim (
     input  logic [3:0]  in_bits,
-    output logic [12:0] out_bits
+    output logic [14:0] out_bits
 );
 
     ab_sar sar (
@@ -11,12 +11,14 @@ module ab_sar_cosim (
         .en         (in_bits[2]),
         .ref_ok     (in_bits[1]),
         .dec        (in_bits[0]),
-        .trim       (out_bits[12:7]),
-        .lock       (out_bits[6]),
-        .cal_en     (out_bits[5]),
-        .rst_req    (out_bits[4]),
+        .trim       (out_bits[14:9]),
+        .lock       (out_bits[8]),
+        .cal_en     (out_bits[7]),
+        .rst_req    (out_bits[6]),
+        .dump_req   (out_bits[5]),
+        .run_req    (out_bits[4]),
         .flip_req   (out_bits[3]),
-        .dump_req   (out_bits[2]),
+        .swap_req   (out_bits[2]),
         .strobe_req (out_bits[1]),
         .chop       (out_bits[0])
     );
