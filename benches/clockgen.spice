@@ -46,7 +46,8 @@ foreach node p1 p1s p2 rst dump flip swap strobe
   let n_$node = v($node) / vdd_now
 end
 
-* Six whole periods from 150 ns, then phi1 alone in the last gated period from 750 ns
+* Five whole periods from 250 ns, then phi1 alone in the last gated period from 750 ns
+* Skip the first, where a latch that powered up in the requested state has no edge.
 let worst_phi1_ns = 1e3
 let worst_phi1s_ns = 1e3
 let worst_phi2_ns = 1e3
@@ -57,7 +58,7 @@ let worst_gap_retime_ns = 1e3
 let worst_retime_phi1s_ns = 1e3
 let worst_flip_after_phi1s_ns = -1e3
 let worst_strobe_after_dump_ns = 1e3
-foreach k 1 2 3 4 5 6
+foreach k 2 3 4 5 6
   * Phase edges of period k, whose phi2 ends at the next clock edge
   meas tran p1_on when n_p1=0.1 rise=$k
   meas tran p1_up when n_p1=0.5 rise=$k
@@ -73,12 +74,12 @@ foreach k 1 2 3 4 5 6
   meas tran p2_off when n_p2=0.1 fall=1 td=$&p2_up
   meas tran p1_next when n_p1=0.1 rise=1 td=$&p2_off
 
-  * Retimed requests, each toggles once a period
-  meas tran rst_edge when n_rst=0.5 cross=$k
-  meas tran dump_edge when n_dump=0.5 cross=$k
-  meas tran flip_edge when n_flip=0.5 cross=$k
-  meas tran swap_edge when n_swap=0.5 cross=$k
-  meas tran strobe_edge when n_strobe=0.5 cross=$k
+  * Retimed requests, each toggles once a period, first edge after phi1 opens
+  meas tran rst_edge when n_rst=0.5 cross=1 td=$&p1_up
+  meas tran dump_edge when n_dump=0.5 cross=1 td=$&p1_up
+  meas tran flip_edge when n_flip=0.5 cross=1 td=$&p1_up
+  meas tran swap_edge when n_swap=0.5 cross=1 td=$&p1_up
+  meas tran strobe_edge when n_strobe=0.5 cross=1 td=$&dump_edge
 
   * Widths and gaps of period k
   let phi1 = (p1_down - p1_up) * 1e9

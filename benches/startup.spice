@@ -46,7 +46,7 @@ Clock lock 0 20f
 set xtrtol=3
 save v(lock) i(vdda) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 1.25n 84u 0 1.25n uic
+tran 2.5n 84u 0 2.5n uic
 
 * Lock time from each ramp's start (0 and 52 us)
 meas tran tlock1 when v(lock)=0.8 rise=1

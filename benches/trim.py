@@ -50,7 +50,7 @@ Clock lock 0 20f
 .control
 set xtrtol=3
 save {vectors}
-tran 1.25n {stop}u 0 1.25n
+tran 2.5n {stop}u 0 2.5n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
