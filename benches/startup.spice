@@ -29,10 +29,11 @@ Clock lock 0 20f
 .include cells/arkose_bias.spice
 
 .control
+set xtrtol=3
 save v(lock) i(vdda) i(v.xloads.vm0) i(v.xloads.vm1) i(v.xloads.vm2) i(v.xloads.vm3)
 + i(v.xloads.vm4) i(v.xloads.vm5) i(v.xloads.vm6) i(v.xloads.vm7)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 0.5n 84u 0 0.5n uic
+tran 2.5n 84u 0 2.5n uic
 
 * Lock time from each ramp's start (0 and 52 us)
 meas tran tlock1 when v(lock)=0.8 rise=1

@@ -57,8 +57,9 @@ Clock lock 0 20f
 Xloads vddch 0 {outputs} cm ab_channel_bank
 
 .control
+set xtrtol=3
 save {vectors}
-tran 0.5n {stop}u 0 0.5n
+tran 2.5n {stop}u 0 2.5n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
