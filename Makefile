@@ -47,7 +47,7 @@ CROSSING_CORNERS := ss_cold,ss_cold_2v0,ff_hot_1v6,ff_hot,tt_passives_high,tt_pa
 BLOCK_BENCHES := ref_startup ref_supply dac_sweep array_headroom integrator_loop cal_enable supply replica_held ripple_ac headroom_trip
 RECORD_HEADER = echo "Recorded by make $@ at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"
 
-.PHONY: crossings crossings-trim recorded-runs
+.PHONY: crossings crossings-trim recorded-runs half-step
 
 # Run each block's shortest bench at the corners and crossings
 crossings: rtl layout
@@ -65,3 +65,9 @@ recorded-runs: rtl layout
 	{ $(RECORD_HEADER); signoff sim $(CONFIG) en_pulse --corner tt --out build/run_en_pulse 2>&1; \
 	  signoff sim $(CONFIG) ramp_slow trim --corner ff_hot --samples 0 -j 2 --out build/run_ramp_slow 2>&1; } \
 	  | tee $(RECORDS)/recorded_runs.txt
+
+# Run the typical trim loop at half its time step, to show that no decision depends on it
+half-step: rtl layout
+	@mkdir -p $(RECORDS)
+	{ $(RECORD_HEADER); TRIM_STEP_NS=1.25 signoff sim $(CONFIG) trim --corner tt --samples 0 --out build/half_step 2>&1; } \
+	  | tee $(RECORDS)/half_step.txt

@@ -27,7 +27,8 @@ Clock lock 0 20f
 
 .control
 save v(lock) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 0.5n 58u 0 0.5n
+set xtrtol=3
+tran 2.5n 58u 0 2.5n
 
 * Lock must not rise before the pulse during the search, and must rise after each pulse
 meas tran tlock1 when v(lock)=0.8 rise=1

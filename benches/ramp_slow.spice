@@ -26,7 +26,8 @@ Clock lock 0 20f
 
 .control
 save v(lock) v(vdda) v(xdut.ref_ok) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 0.5n 84u 0 0.5n uic
+set xtrtol=3
+tran 2.5n 84u 0 2.5n uic
 
 * Supply at ref_ok, lock time and code
 meas tran tref when v(xdut.ref_ok)=0.8 rise=1

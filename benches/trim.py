@@ -10,8 +10,9 @@ from measure import (MeasureError, code_at, crossings, first_rise, gm_error_pct,
                      value_at, windows)
 
 CLOCK_HZ = 10e6
+STEP_NS = float(os.environ.get("TRIM_STEP_NS", "2.5"))
 EN_RISE_US = 0.5
-LOOP_STOP_US = 20.0
+LOOP_STOP_US = 18.0
 SETTLE_AFTER_LOCK_US = 1.0
 SENTINEL_WINDOW_US = 0.2
 SENTINEL_LIMIT_MV = 0.2
@@ -59,7 +60,7 @@ Xloads vddch 0 {outputs} cm ab_channel_bank
 .control
 set xtrtol=3
 save {vectors}
-tran 2.5n {stop}u 0 2.5n
+tran {step}n {stop}u 0 {step}n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
@@ -180,7 +181,7 @@ def loop(env, root):
     text = LOOP_DECK.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
                             logic=logic_copy(folder, root), root=root, vdd=env["SIGNOFF_VDD"],
                             en_rise=EN_RISE_US, en_end=EN_RISE_US + 0.01, outputs=OUTPUTS,
-                            vectors=" ".join(LOOP_VECTORS), stop=LOOP_STOP_US)
+                            vectors=" ".join(LOOP_VECTORS), stop=LOOP_STOP_US, step=STEP_NS)
     run(text, "loop", folder)
     return read_wrdata(os.path.join(folder, "loop.txt"), LOOP_VECTORS)
 
@@ -207,7 +208,11 @@ def loop_figures(wave, vdd):
                            wave["v(xdut.vinp)"], wave["v(xdut.vinn)"], half, 0.01, spans)
     excursion = largest_excursion(time, wave["v(xdut.vout)"], wave["v(xdut.vref)"], spans)
 
-    # Compare vout at each window's end with vout at the strobe, a phi1s later
+    # Read each deciding window's result at its end
+    results = [value_at(time, wave["v(xdut.vout)"], end) - value_at(time, wave["v(xdut.vref)"], end)
+               for start, end in spans]
+
+    # Compare vout at each window's end with vout 10 ns later
     drift = 0.0
     for start, end in spans:
         moved = value_at(time, wave["v(xdut.vout)"], end + 10e-9) - value_at(time, wave["v(xdut.vout)"], end)
@@ -223,7 +228,7 @@ def loop_figures(wave, vdd):
     return {"lock_us": lock * 1e6, "lock_code": code, "packet_ratio_min": min(ratios),
             "packet_ratio_max": max(ratios), "packets": len(ratios),
             "vout_excursion_mv": excursion * 1e3, "vout_after_window_mv": drift * 1e3,
-            "vref_v": vref, "sentinels": sentinels}
+            "vref_v": vref, "sentinels": sentinels, "windows_mv": [1e3 * value for value in results]}
 
 
 def held(env, root, code, locked, vref, with_ugf):
@@ -260,7 +265,7 @@ def main():
     env = environment()
     vdd = float(env["SIGNOFF_VDD"])
 
-    print(f"trim: search loop at {env['SIGNOFF_CORNER']}", flush=True)
+    print(f"trim: search loop at {env['SIGNOFF_CORNER']}, time step {STEP_NS} ns", flush=True)
     figures = loop_figures(loop(env, root), vdd)
     code = figures["lock_code"]
     print(f"trim: locked at code {code}, measuring the held code on the same chip", flush=True)
@@ -273,6 +278,8 @@ def main():
     for name in ["lock_us", "lock_code", "packet_ratio_min", "packet_ratio_max",
                  "vout_excursion_mv", "vout_after_window_mv", "vref_v"]:
         print(f"{name} = {figures[name]:.6g}")
+    for value in figures["windows_mv"]:
+        print(f"window_mv = {value:.4f}")
     print(f"fc_us = {CLOCK_HZ * capacitance * 1e6:.6g}")
     print(f"gm_us = {locked['gm_s'][0] * 1e6:.6g}")
     print(f"gm_error_pct = {gm_error_pct(locked['gm_s'][0], CLOCK_HZ, capacitance):.4f}")

@@ -9,7 +9,7 @@ Xdac vdda vss vbp trim0 trim1 trim2 trim3 trim4 trim5 lock idac ab_trim_dac
 Xarr vdda vss vbp idac iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 ioutr ab_mirror_array
 
 * Calibration core
-Xrep vdda vss vbp ioutr vinp vinn rout vss ab_replica
+Xrep vdda vss vbp ioutr vinp vinn rout swap ab_replica
 Xstep vdda vss vbp cal_en chop vtp vtn ab_step
 Xsc vdda vss vtp vtn vinp vinn vg vref p1 p1b p1s p1sb p2 p2b ab_sc_resistor
 Xint vdda vss vbp cal_en rst flip dump rout vg vout vref ab_integrator

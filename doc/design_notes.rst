@@ -9,11 +9,12 @@ Departures from the architecture
 --------------------------------
 
 Tail-bias diode
-   The replica's and the channels' tail-bias diode and tail are pfet_01v8 of W = 40 um and
-   L = 1 um. A first choice of W = 8 um and L = 5 um measured a Vsg of 1.31 V at ss_cold, which
-   leaves 0.29 V at 1.6 V, where the architecture assumes about 1.05 V and 0.55 V. The larger
-   W/L gives 1.08 V at ss_cold, 0.98 V at tt and 0.86 V at ff_hot (2.4 uA, one device on its own
-   supply), and keeps the 40 um2 area that the matching budget needs.
+   The replica's and the channels' tail-bias diode and tail are pfet_01v8 of W = 160 um and
+   L = 4 um, which keeps the W/L of the earlier W = 40 um, L = 1 um devices and cuts their
+   mismatch to 0.65% of tail current. Near threshold at gm/Id of about 20, the smaller devices
+   gave 2.6% between two copies. Vsg is 1.11 V at ss_cold, 1.01 V at tt and 0.89 V at ff_hot
+   (2.4 uA), so the diode leaves 0.49 V at 1.6 V and ss_cold rather than the 0.55 V of the
+   architecture. A first choice of W = 8 um and L = 5 um had left only 0.29 V.
 
 ref_ok thresholds
    The core-current check of ref_ok is taken from the start-up sense node and trips at 42 to 55%
@@ -43,8 +44,12 @@ Replica output fold
    A PMOS cascode straight under the replica's pair would leave rout at most about 0.55 V at
    ff_hot, because the pair's source sits only about 0.8 V above ground, while the integrator's
    swing wants vref at 0.7 V or more. The replica folds its output through an NMOS common-gate
-   cascode with its own 1 uA source and sink, so rout can sit anywhere from 0.6 V to 0.2 V below
-   vdda. This costs about 2 uA above the replica's 4.8 uA budget.
+   cascode with its own source and sink, so rout can sit anywhere from 0.6 V to 0.2 V below
+   vdda. The cascode is regulated by a common-source boost device (nfet_01v8_lvt W = 8 um,
+   L = 0.5 um) on the 0.5 uA cascode bias. A plain cascode left 1/gm of 40 kOhm at the fold
+   against 3 MOhm of device output resistance, and the replica lost 1.3% of its current at tt
+   and 1.6% at ss_cold. With the boost the replica's gm is within 0.3% of a channel's at the
+   same bias at the three corners (replica_held bench, schematic).
 
 Two-stage integrator
    The integrator OTA is a two-stage Miller amplifier that draws about 95 uA during the search,
@@ -74,20 +79,49 @@ Replica current
 
 Latch preamplifier
    The latch has a cascoded, resistor-loaded preamplifier ahead of the StrongARM stage. It draws
-   about 3 uA during the search and nothing after lock. Without it the StrongARM's kickback
+   about 3 uA while cal_en is high and nothing after lock. Without it the StrongARM's kickback
    landed unequally on vout (0.15 to 0.3 pF) and on vref (1 pF, decoupled), and the latch read
    wrong by tens of millivolts. The preamplifier makes the kick common to both inputs.
 
 Phase enable
-   The phases are enabled by a flop clocked at the end of raw phi1, from dump_req low and cal_en
-   high, rather than by the retimed dump. This avoids runt phi1s pulses. Phi1s and phi2 of count
-   15 and phi1 of count 0 are suppressed, and the phases resume at phi1s of count 0, while rst is
-   still high.
+   The phases are enabled by a run request that the SAR drops for clock 15. The clock generator
+   retimes it, with the reset and dump requests, in the gap between phi1 and phi1s, through a
+   kit delay cell after the end of raw phi1 and a NAND set-reset latch. phi1 runs in every
+   period. phi1s and phi2 of clock 15 are suppressed. The flip and swap requests are retimed at
+   the opening of raw phi1s, where the replica's current reverses.
 
 Phase durations
    The phase widths follow res_high_po, cap_mim_m3_1 and the receiver threshold. They stretch by
    about 1.45 at ss_cold and shrink by about 0.75 at ff_hot (phi1 of 29.9 ns and 15.7 ns, phi2 of
    43.5 ns and 70.8 ns). Order and non-overlap hold at both.
+
+Mirror swap
+   The replica's two NMOS mirror devices, the channel's W = 2 um, L = 4 um pair, exchange the
+   roles of diode and output through four lvt drain switches below the fold. The SAR raises
+   swap at the phi1s of clock 9 and drops it at the phi1s of clock 0, inside the next reset, so
+   the mirror runs + + - - against the chop's + - - + and both its gain error and its offset
+   cancel. The two swap states differ in gm by up to 3.6% over mismatch samples, and their mean
+   stays within 1% of the balance (replica_held bench, 10 samples at each corner). The trim
+   bench takes gm as the mean of the two states.
+
+Shorter settling wait
+   The SAR waits three bit periods (4.8 us) after cal_en rises, not four. The windows of the
+   second and third settling periods at code 32 differ by 2.5 to 4 mV at tt, so the first
+   decision is biased by about 0.2%, and lock comes 1.6 us earlier.
+
+Strobe on the falling clock edge
+   The strobe is retimed by a kit flop on the falling edge of the bench clock in clock 15, 15 to
+   33 ns after the dump over the corners rather than 12.5 ns. A strobe from an internal kit-cell
+   edge fell inside one long time step, and the StrongARM then read -27 mV as high.
+
+Supply-ripple cancellation
+   vbp's estimated wiring lands on vdda, since its wiring is shielded by a vdda-tied plane. An
+   80 fF MIM capacitor from vdda into the reference core's degeneration node lowers the core
+   current by as much as vbp's remaining capacitance to ground raises it. Because gm times R is
+   fixed in a constant-gm cell, the cancellation tracks over the corners. The output's response
+   to 100 kHz supply ripple falls from 3.56%/V to 0.40 to 0.55%/V at the three corners (ripple
+   and ripple_ac benches, schematic). Its value depends on the DAC's own 20 fF of vbp wiring to
+   vss.
 
 Local bias of the calibration blocks
    The step source and the integrator no longer switch anything on vbp. Each copies vbp through
@@ -151,8 +185,11 @@ Packet gain error
    to 2.9% above f x C at tt, 3.6% at ss_cold and 4.7% at ff_hot (core run, bench bias).
 
 Slow replica mirror
-   A replica mirror of W = 2 um and L = 4 um (4.8 ns) lost charge at each chop, about 1.2% of gm.
-   A smaller mirror brings the loss to 0.5%.
+   A replica mirror of W = 2 um and L = 4 um (4.8 ns) lost charge at each chop, about 1.2% of gm,
+   and the first cut used a W = 1 um, L = 1 um mirror instead. That mirror was no copy of the
+   channel's and gave about 5.8% sigma of gm, which the chop does not cancel. The replica now has
+   the channel's mirror with the swap described above. The lag remains, about 1.5% of gm in
+   one sign over the two reversals of a window, against 1.2% in the budget.
 
 Replica offset current
    A narrow fold sink scaled its current by 1.7 and gave an offset current as large as the signal.
@@ -175,8 +212,8 @@ Latch favoured its last decision
 
 Phases overlapped at ss_cold
    The delay line was first reset by the clock's falling edge. At ss_cold phi1s outlived the
-   clock's high time and overlapped phi2. A one-shot start flop that the last stage resets
-   fixed it.
+   clock's high time and overlapped phi2. The line now runs from each gated clock edge to the
+   end of its own last stage, as described under "Start flop cleared itself" below.
 
 Phase gap shrank at ss_cold
    The gap from phi1s to phi2 fell to 1.1 ns at ss_cold, because each stage started from a slow
@@ -184,14 +221,51 @@ Phase gap shrank at ss_cold
 
 Latch drew current after lock
    After lock the delay line ran one more period, which dropped strobe and restarted the
-   preamplifier, 3.4 uA in all. strobe is now held high while cal_en is low.
+   preamplifier, 3.4 uA in all. The preamplifier is now enabled by cal_en, so it is off after
+   lock whatever strobe does.
 
 Benches lost decisions at long time steps
-   With ngspice's time step capped at 5 ns, the kit flip-flops that retime rst, flip, dump and
-   strobe toggled with a steady input, and the first whole-loop run locked 10% high. Capped at
-   2 ns, the flops mostly behaved, but the latch still read a +21 mV window as low and one strobe
-   came twice. Capped at 0.5 ns, every retimed edge and every decision of the same run was clean.
-   The trim and startup benches therefore cap the step at 0.5 ns, which sets their CPU time.
+   With ngspice's time step capped at 5 ns, the kit flip-flops that retimed rst, flip, dump and
+   strobe toggled with a steady input, and the first whole-loop run locked 10% high. The first
+   cut therefore capped the step at 0.5 ns, which cost 16 CPU-minutes a trim run and 40 a
+   startup run. The retiming is now free of races (see the notes that follow), and the loop
+   runs at a 2.5 ns cap with xtrtol 3, which takes 4,895 accepted and 1,675 rejected points and
+   35,090 iterations for the first 3 us at tt against 12,351, 3,346 and 65,927 before.
+   xtrtol 7 stays unusable: windows differed by more than 100 mV between 5 ns and 2.5 ns caps,
+   because the virtual ground's settling in each phi2 was simulated several percent wrong.
+
+Clock gate passed a runt at lock
+   The and2 gate on clk_int passed a pulse of about 0.5 ns when cal_en changed on the same
+   edge, and the start flop took it. The kit's latch-based clock gate (dlclkp) now passes or
+   stops each edge whole.
+
+Start flop cleared itself
+   The start flop was cleared by the end of its own delay line, a reset pulse of about 3.8 ns
+   that a coarse time step never resolved. A toggle flop on the gated clock and a set-reset copy
+   of it taken at the last stage now run the line while the two differ, with no reset pulse.
+
+Reset release and dump moved with the phi1s edge
+   rst, flip and dump were retimed on raw phi1s, so the window's start and end moved with the
+   flops' clock-to-Q while the hold nodes charged. Reset release, the dump and the run request
+   now change in the gap after phi1, 0.29 to 0.67 ns after phi1 ends and 1.42 to 3.23 ns before
+   phi1s opens over 36 combinations of corner, passives, supply and temperature (clockgen
+   bench). The flips and the swap change 0.06 to 0.16 ns after phi1s opens.
+
+Run flop on the edge that ended phi1
+   The run flop was clocked by the edge that ends phi1, so it held only while its clock-to-Q
+   exceeded the nand3's delay. The run request is now retimed in the gap with reset and dump.
+
+Latch cut its own preamplifier
+   The first StrongARM output to cross stopped the preamplifier while both outputs were still
+   falling, so the input difference could vanish before regeneration. The preamplifier now
+   follows cal_en. The latch bench decides every 1 mV input right in both signs after either
+   earlier decision, in 0.75 ns at worst (ss, passives high, 1.6 V, -20 C).
+
+Kit transparent latch flipped under long steps
+   A dlxtp holding the flip request with a steady input dropped flip for 2.2 ns at xtrtol 3 and
+   a 2.5 ns cap, so Cint flipped twice and the loop locked at code 22 instead of 31. NAND
+   set-reset latches, which no step disturbs while the request equals the stored state, replace
+   it.
 
 Stretch limit of gm missed at ss_cold
    The whole loop locks 2.5% above f x C at tt, 4.5% at ss_cold and 0.4% at ff_hot (trim bench,
