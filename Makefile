@@ -17,7 +17,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Run one bench at one corner, for example make bench-trim CORNER=ss_cold
-$(addprefix bench-,$(BENCHES)): bench-%: rtl
+$(addprefix bench-,$(BENCHES)): bench-%: rtl layout
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 # Run the clock generator or the latch at one combination, for example
@@ -34,7 +34,7 @@ clockgen-corners:
 	$(PYTHON) benches/clockgen_corners.py benches/records/clockgen_corners.md
 
 # Run the whole sign-off
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 clean:
@@ -44,12 +44,14 @@ clean:
 RECORDS := benches/records
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_cold,ss_cold_2v0,ff_hot_1v6,ff_hot,tt_passives_high,tt_passives_low
-BLOCK_BENCHES := ref_startup ref_supply dac_sweep array_headroom integrator_loop cal_enable supply replica_held ripple_ac headroom_trip
+BLOCK_BENCHES := ref_startup dac_sweep array_headroom integrator_loop cal_enable replica_held ripple_ac headroom_trip
 RECORD_HEADER = echo "Recorded by make $@ at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"
 
 .PHONY: crossings crossings-trim recorded-runs half-step
 
 # Run each block's shortest bench at the corners and crossings
+# Leave out supply and ref_supply, which sweep vdda themselves.
+# The supply and ref_supply benches sweep vdda themselves, so they stay out of this list.
 crossings: rtl layout
 	@mkdir -p $(RECORDS)
 	{ $(RECORD_HEADER); signoff sim $(CROSSINGS) $(BLOCK_BENCHES) --corner $(CROSSING_CORNERS) -j 4 --out build/crossings 2>&1; } | tee $(RECORDS)/crossings.txt

@@ -12,8 +12,8 @@ from measure import (MeasureError, code_at, crossings, first_rise, gm_error_pct,
 CLOCK_HZ = 10e6
 STEP_NS = float(os.environ.get("TRIM_STEP_NS", "2.5"))
 EN_RISE_US = 0.5
-LOOP_STOP_US = 18.0
-SETTLE_AFTER_LOCK_US = 1.0
+LOOP_STOP_US = 18.5
+SETTLE_AFTER_LOCK_US = 1.5
 SENTINEL_WINDOW_US = 0.2
 SENTINEL_LIMIT_MV = 0.2
 CHANNELS = 8
@@ -222,8 +222,12 @@ def loop_figures(wave, vdd):
     last = [k for k, instant in enumerate(time) if spans[-1][0] <= instant <= spans[-1][1]]
     vref = sum(wave["v(xdut.vref)"][k] for k in last) / len(last)
 
-    # Average the sentinel nodes over the end of the record, long after lock
-    tail = [k for k, instant in enumerate(time) if instant >= time[-1] - SENTINEL_WINDOW_US * 1e-6]
+    # Average the sentinel nodes over two clock periods once the outputs have settled after lock
+    # Read them soon after lock, because the replica's output drifts once the integrator is off.
+    settled = lock + SETTLE_AFTER_LOCK_US * 1e-6
+    if settled + SENTINEL_WINDOW_US * 1e-6 > time[-1]:
+        raise MeasureError(f"lock at {lock * 1e6:.2f} us leaves no time for the sentinel nodes")
+    tail = [k for k, instant in enumerate(time) if settled <= instant <= settled + SENTINEL_WINDOW_US * 1e-6]
     sentinels = {name: sum(wave[name][k] for k in tail) / len(tail) for name in SENTINELS}
     return {"lock_us": lock * 1e6, "lock_code": code, "packet_ratio_min": min(ratios),
             "packet_ratio_max": max(ratios), "packets": len(ratios),
