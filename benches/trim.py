@@ -19,7 +19,10 @@ SENTINEL_LIMIT_MV = 0.2
 CHANNELS = 8
 DECIDED_BITS = 6
 
-SENTINELS = ["v(xdut.vbp)", "v(xdut.ioutr)"] + [f"v(iout{k})" for k in range(CHANNELS)]
+# Compare the replica's and the channels' diodes, which carry the draws of every device that sets
+# their currents. vbp itself is left out, because the replica's output floats once the integrator
+# is off and its drift couples onto vbp by a tenth of a millivolt.
+SENTINELS = ["v(xdut.ioutr)"] + [f"v(iout{k})" for k in range(CHANNELS)]
 
 LOOP_VECTORS = ["v(lock)", "v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)", "v(trim4)", "v(trim5)",
                 "v(xdut.vout)", "v(xdut.vref)", "v(xdut.p1s)", "v(xdut.p2)", "v(xdut.rst)",

@@ -18,11 +18,13 @@ Tail-bias diode
 
 ref_ok thresholds
    The core-current check of ref_ok is taken from the start-up sense node and trips at 42 to 55%
-   of nominal current (curtrip run at the three corners). The headroom check follows the
-   threshold of an lvt NMOS, so its margin over the channel diode's Vsg is 0.45 V at ss_cold,
-   0.40 V at tt and 0.37 V at ff_hot rather than a flat 0.45 V. The array's own stack needs less
-   at tt and ff_hot. About 20 mV of hysteresis keeps a slow or noisy ramp from toggling ref_ok
-   and resetting the search.
+   of nominal current (curtrip run at the three corners). The headroom check compares a W = 20 um,
+   L = 4 um copy of the channel's tail-bias diode at 0.3 uA with the threshold of an lvt NMOS, so
+   ref_ok rises where a channel diode at 2.4 uA leaves 0.46 V at ss_cold, 0.42 V at tt and
+   0.38 V at ff_hot rather than a flat 0.45 V (headroom_trip bench, slow ramps). The array's own
+   stack needs less at tt and ff_hot. At ss_cold ref_ok rises at 1.568 V, only 32 mV below the
+   lowest supply. About 20 mV of hysteresis keeps a slow or noisy ramp from toggling ref_ok and
+   resetting the search.
 
 Reference cascodes
    The K = 4 drains of the reference core carry an lvt NMOS cascode biased from a standard
@@ -268,22 +270,27 @@ Kit transparent latch flipped under long steps
    it.
 
 Stretch limit of gm missed at ss_cold
-   The whole loop locks 2.5% above f x C at tt, 4.5% at ss_cold and 0.4% at ff_hot (trim bench,
-   schematic). The first cut meets the 8% limit at the three corners and the 4% stretch limit at
-   tt and ff_hot only. The residual is mostly the packet gain error described above, which is
-   largest where the integrator is slowest.
+   With the channel's own replica, the whole loop locks 3.08% above f x C at tt, 5.77% at
+   ss_cold and 1.94% at ff_hot, against a balance within 0.3% of f x C in the held deck at the
+   lock code (trim and replica_held benches, schematic with the extracted array). The 8% limit
+   holds at the three corners and at the crossings, and the 4% stretch limit holds at tt and
+   ff_hot only. The loop's own share of 3 to 6% is the packet gain error described above, which
+   is largest where the integrator is slowest, and the mirror's lag at the chop reversals.
 
 Output current follows 100 kHz supply ripple
    The first ripple bench read 198%/V at tt. Most of that was the bench's own ringing, as the
    note on the ripple bench below explains. The circuit's own response is 3.56%/V at tt.
 
 Channel unity-gain frequency spreads with mismatch
-   In the fixed-seed trim run at tt, the replica's gm stays within 6.2% of f x C in all ten
-   samples, but the channels' unity-gain frequencies spread from 358.8 kHz to 462.3 kHz, and 24
-   of the 80 channels fall outside 380 kHz +-12%. The replica's NMOS mirror load (W = 1 um,
-   L = 1 um, kept small for speed at each chop) and the channels' own loads set replica-to-channel
-   mismatch of several percent, far above the 3% of the plan. Larger loads, with the replica's
-   speed restored another way, are the next step.
+   The first cut's replica mirror (W = 1 um, L = 1 um) was no copy of the channel's, and the
+   channels' unity-gain frequencies spread from 358.8 kHz to 462.3 kHz over ten samples at tt,
+   with 24 of 80 channels outside 380 kHz +-12%. With the channel's own replica, the mirror swap
+   and W = 160 um, L = 4 um tail devices, the held deck puts every channel of 30 samples within
+   5% of 380 kHz at a perfect trim (replica_held, ten samples at each corner). After the whole
+   loop, the channels read 374.5 to 419.4 kHz over the three corners with two samples each
+   (trim bench, schematic), inside the specification's 12% but not the 5% that the design aims
+   at, because the loop's own 2 to 6% of gm error adds to the channel-to-channel spread. Within
+   a sample the channels spread by 1.2 to 1.6% rms, and the sample means by 0.6 to 0.9%.
 
 cal_en reset its own search
    At ss and -20 C from 1.8 V up, a search that started from the operating point never left
@@ -314,3 +321,21 @@ Ripple bench read integration ringing
    1e-11%/V). The real response is then 3.56%/V at tt (ripple bench, schematic), as an .ac run
    of the bias path predicts.
 
+
+Integrator reset state has little phase margin
+   In reset, with Cint shorted through its 10 kOhm resistor and phi2 closed, the integrator's
+   loop has 31 degrees of phase margin at tt, 54 at ss_cold, 17.5 at ff_hot and 1 degree at ff,
+   85 C and 1.6 V (integrator_loop bench, which prints it for information, and its crossing
+   run). The first cut had the same margins. The row on stability reads the integrating and
+   hold states, which keep 62 degrees or more. The whole loop still locks at ff_hot and at that
+   crossing, but the reset state is not yet shown stable there, and it stays open in the pending
+   list.
+
+Replica output floats after lock
+   After lock the integrator is off and the replica's output still carries gm times the step
+   held on its gates, about 0.24 uA, into the virtual ground, which nothing holds. rout then
+   drifts, and through the replica's source device it moves vbp by about 0.1 mV for a few
+   microseconds. The channels' bias does not depend on rout, so the outputs move by 0.04 mV of
+   diode voltage at most (trim bench, ten samples at tt). The trim bench therefore compares the
+   replica's and the channels' diodes, not vbp, between the search and the held deck. Parking
+   the replica's gates or output at lock stays open in the pending list.

@@ -24,7 +24,7 @@ signoff/pending under its own key until it is built.
      - No followers. The replica's gates sample the capacitor's own voltage in phi1s, so
        incomplete charging is common to both sides. Taps at 0.4 V with lvt switches
      - trim prints the charge per packet against C x Vs held by the replica; gm_trimmed
-     - trim exists; the crossing runs are to come
+     - trim exists; the crossing runs are a make target with their record
    * - 2
      - With one chop per window, offsets overrun the integrator (130 mV sigma after six packets,
        16% of samples clip at ss cold)
@@ -53,32 +53,33 @@ signoff/pending under its own key until it is built.
      - Moderate
      - Base of 0.33 I0, LSB of 2.5% of I0, typical lock near code 27
      - trim prints the lock code at every corner
-     - exists; the crossing runs are to come
+     - exists; the crossing runs are a make target with their record
    * - 6
      - A 60 us ramp at ff_hot decides the MSB at 1.22 V with the replica out of saturation
      - Serious
      - ref_ok needs the output headroom as well as the core current
      - Recorded 60 us ramp at ff_hot against the trim code; the model's long ramps
-     - to come
+     - the 60 us ramp is a make target with its record; the model is to come
    * - 7
      - No power-on reset: a second supply ramp keeps the old lock with no search
      - Serious
      - SAR reset while en or ref_ok is low, released through a synchroniser
      - startup (lock after both ramps); en pulsed low; random start state
-     - startup exists; the en pulse and random start runs are to come
+     - startup exists; the en pulse run is a make target with its record; the random start
+       run is to come
    * - 8
      - No row fails an output in triode at 0.45 V, since vdda crosses no Vds of the output stack
      - Serious
      - The array's own analog configuration holds the output at 0.45 V within 1% of that at
        1.2 V with 4.2 uA in
      - The array's analog configuration
-     - to come, with the layout
+     - exists
    * - 9
      - The DAC runs out at a crossing (passives high at 85 C needs code 57)
      - Moderate
      - As in 5, with rounding
      - Crossing runs of each block's shortest bench
-     - to come
+     - exists, as make targets with their records
    * - 10
      - phi1 switches have no headroom at ss cold with the plates near 1.1 V
      - Moderate
@@ -141,10 +142,147 @@ signoff/pending under its own key until it is built.
      - Moderate
      - ref_ok detects vdda less a copy of the tail-bias diode above 0.45 V
      - The model's long ramps; the recorded 60 us ramp
-     - to come
+     - the 60 us ramp is a make target with its record; the model is to come
    * - 20
      - vref sinks C x Vs each period in one sign, and the phi1s switch injects charge (0.3% each)
      - Moderate
      - vref of 250 uS or more, cascoded replica output, half-size dummies on the phi1s switches
      - gm_trimmed_stretch
+     - exists
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was read again in the same way, every cell netlist and bench with
+short runs of single blocks, and later by running the whole loop in CI. The findings below
+follow the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 21
+     - A trim mismatch sample read its channels on a chip that the search never trimmed, since
+       the held deck listed its devices in another order
+     - Serious
+     - The held deck lists the top level and the channels in the search deck's order, and the
+       bench refuses a sample whose sentinel nodes differ by more than 0.2 mV
+     - trim's sentinel_mv; gm_trimmed_mismatch and ugf_trimmed_mismatch read again
+     - exists
+   * - 22
+     - The replica's W = 1, L = 1 mirror gave about 5.8% sigma of gm that the chop does not
+       cancel, and it was not the channel's load
+     - Serious
+     - The replica is the channel's copy, device for device, with the mirror swapped once a
+       window
+     - ugf_trimmed and ugf_trimmed_mismatch; the replica_held bench, which compares the replica
+       with the channels in both swap states over mismatch samples
+     - exists
+   * - 23
+     - The ripple bench read 194%/V with no ripple, from the ringing of a uic start
+     - Serious (bench)
+     - Start from the operating point, fit the 100 kHz tone over two whole periods, and run a
+       case with no ripple that must read under 0.05%/V
+     - ripple_stretch, with the bench's own case with no ripple
+     - exists
+   * - 24
+     - The supply path at 100 kHz gives 3.6%/V at tt, through vbp's wiring capacitance to vss
+     - Moderate (stretch row)
+     - vbp's wiring lands on a vdda-tied shield, and an 80 fF MIM capacitor from vdda into the reference core's degeneration node cancels the rest
+     - ripple_stretch
+     - exists, with the .ac bench ripple_ac beside it
+   * - 25
+     - startup read each output at one instant of a uic transient
+     - Moderate
+     - Read each output as its mean from 1 us to 2 us after each lock
+     - startup_reference
+     - exists
+   * - 26
+     - A runt pulse from the clock gate reached the start flop at lock
+     - Serious
+     - The kit's latch-based clock gate (dlclkp) on clk_int
+     - A trim run at half the time step with the same decisions
+     - exists, as a make target (half-step) with its record
+   * - 27
+     - The start flop was cleared by the end of its own delay line, a 3.8 ns pulse
+     - Moderate
+     - A toggle flop and a set-reset copy taken at the last stage run the delay line, with no reset pulse
+     - As 26
+     - exists, as a make target (half-step) with its record
+   * - 28
+     - Reset release, flips and the dump were retimed on the edge that opens phi1s
+     - Serious
+     - Reset release, the dump and the run request retimed in the gap after phi1, the flips and the swap at the opening of raw phi1s
+     - As 26, and the packet charge that trim prints
+     - exists, as a make target (half-step) with its record
+   * - 29
+     - The run flop was clocked by the edge that ends phi1
+     - Moderate
+     - The run request retimed in the gap with reset and dump
+     - As 26
+     - exists, as a make target (half-step) with its record
+   * - 30
+     - The latch cut its own preamplifier on its first output to cross
+     - Moderate
+     - The preamplifier follows cal_en
+     - The latch bench with 1 mV of input in both signs
+     - exists, as a make target
+   * - 31
+     - A trim run cost about 16 CPU-minutes and a startup run about 40
+     - Serious (schedule)
+     - Races removed, then the step cap raised from 0.5 ns to 2.5 ns with xtrtol 3, and three settling periods in place of four
+     - CPU time of the typical trim and startup runs and of CI, in the README
+     - exists
+   * - 32
+     - m=4 on the step's search source shared one mismatch draw among four devices
+     - Minor
+     - Four instances
+     - Read of the netlist
+     - exists
+   * - 33
+     - A mirror swap at every chop would add the mirror's offset to gm, 7.2% at one sigma
+     - Serious
+     - One swap a window, at the phi1s of clock 9, and back in reset
+     - gm_trimmed_mismatch on one chip per sample; trim prints the gm difference between the
+       swap states
+     - exists
+   * - 34
+     - Flips in the gap before phi1s count 2 to 3 ns of replica current with the wrong sign
+     - Serious
+     - Flips and the mirror swap at the opening of phi1s, reset release and the dump in the gap
+     - The packet charge that trim prints; gm_trimmed
+     - exists
+   * - 35
+     - The mirror's lag at each chop reversal loses about 1.2% of gm in one sign
+     - Moderate
+     - Budgeted, and shown by the packet charge
+     - The packet charge that trim prints
+     - exists at the three corners, and at the crossings through a make target
+   * - 36
+     - With W = 40, L = 1 tail devices near threshold the replica-to-channel line of the UGF
+       budget is 8.2%, and the sum 13.3%
+     - Serious
+     - Tail-bias diode and tail of W = 160, L = 4 in the replica and the bench channel
+     - ugf_trimmed_mismatch
+     - exists
+   * - 37
+     - Turning the calibration blocks on kicked vbp by 77 to 80 mV, and at ss, -20 C from
+       1.8 V up ref_ok fell and reset the search
+     - Serious
+     - Nothing switches on vbp: the step and the integrator copy it through a steered copy into
+       local diodes. The trim bench starts with en rising on a settled supply
+     - cal_enable bench of vbp and ref_ok across cal_en's edges; trim at every corner; the
+       crossing runs of trim
+     - cal_enable and trim exist; the crossing runs are a make target
+   * - 38
+     - CI passed only on a fast enough machine, with startup runs near their time-out
+     - Serious
+     - As 31
+     - CI's time on 8 cores and each bench's longest run, in the README
      - exists
