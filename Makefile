@@ -47,7 +47,7 @@ CROSSING_CORNERS := ss_cold,ss_cold_2v0,ff_hot_1v6,ff_hot,tt_passives_high,tt_pa
 BLOCK_BENCHES := ref_startup dac_sweep array_headroom integrator_loop cal_enable replica_held ripple_ac headroom_trip
 RECORD_HEADER = echo "Recorded by make $@ at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"
 
-.PHONY: crossings crossings-trim recorded-runs half-step
+.PHONY: crossings crossings-trim recorded-runs half-step random-start
 
 # Run each block's shortest bench at the corners and crossings
 # Leave out supply and ref_supply, which sweep vdda themselves.
@@ -73,3 +73,18 @@ half-step: rtl layout
 	@mkdir -p $(RECORDS)
 	{ $(RECORD_HEADER); TRIM_STEP_NS=1.25 signoff sim $(CONFIG) trim --corner tt --samples 0 --out build/half_step 2>&1; } \
 	  | tee $(RECORDS)/half_step.txt
+
+# Start the whole loop from seeded random SAR states at tt
+# Pass the seed to Verilator after --, since ngspice would read -G as its own option.
+RANDOM_SEEDS := 1 2
+random-start: layout
+	@mkdir -p $(RECORDS)
+	{ $(RECORD_HEADER); for seed in $(RANDOM_SEEDS); do \
+	    rm -rf build/rtl_random && mkdir -p build/rtl_random && \
+	    ( cd build/rtl_random && ngspice -b vlnggen -- -GSEED=$$seed --top-module ab_sar_random_cosim \
+	      $(CURDIR)/benches/lib/ab_sar_random_cosim.sv $(addprefix $(CURDIR)/,$(RTL_SOURCES)) > vlnggen.log 2>&1 ) && \
+	    mv build/rtl_random/.so build/rtl_random/ab_sar_random_cosim.so && \
+	    sed 's#build/rtl/ab_sar_cosim.so#build/rtl_random/ab_sar_random_cosim.so#' cells/ab_logic.spice > build/rtl_random/ab_logic.spice && \
+	    echo "random start from seed $$seed" && \
+	    signoff sim $(CONFIG) random_start --corner tt --out build/random_start 2>&1; done; } \
+	  | tee $(RECORDS)/random_start.txt

@@ -125,6 +125,13 @@ Supply-ripple cancellation
    and ripple_ac benches, schematic). Its value depends on the DAC's own 20 fF of vbp wiring to
    vss.
 
+Random start state
+   Verilator's own random reset cannot be switched on here, because ngspice's d_cosim shim builds
+   the model in a fresh context without calling randReset. The random-start run therefore
+   verilates a bench-only wrapper of the SAR that overwrites every register with a word drawn
+   from a seed at time zero, so that the first operating point and the first clock period see
+   that state.
+
 Local bias of the calibration blocks
    The step source and the integrator no longer switch anything on vbp. Each copies vbp through
    a W = 8 um, L = 8 um device of 0.5 uA that stays in saturation at all times, steered by
@@ -308,10 +315,11 @@ Trim samples measured another chip
    order, so a mismatch sample's channels took draws that the search never trimmed. The held
    deck now lists the whole top level and the eight channels in the order of the search deck,
    with the SAR replaced by fixed levels behind the same kit buffers, and drives the replica's
-   hold nodes and the switched capacitor's plates from the bench. The bench refuses a sample
-   whose reference level, replica diode or channel diodes differ by more than 0.2 mV between
-   the end of the search and the held deck. In the first runs they differed by 1.5 uV or less
-   (trim bench at tt and two mismatch samples, schematic with the extracted array).
+   hold nodes, its swap net and the switched capacitor's plates from the bench. The bench
+   refuses a sample whose replica diode or channel diodes differ by more than 0.2 mV between
+   the search, 1.5 us after lock, and the held deck. In CI's run of the three corners and ten
+   samples at tt they differed by 0.044 mV at most (trim bench, schematic with the extracted
+   array).
 
 Ripple bench read integration ringing
    The ripple bench read 198%/V at tt, and about as much with no ripple at all, because a uic

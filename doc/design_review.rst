@@ -65,8 +65,8 @@ signoff/pending under its own key until it is built.
      - Serious
      - SAR reset while en or ref_ok is low, released through a synchroniser
      - startup (lock after both ramps); en pulsed low; random start state
-     - startup exists; the en pulse run is a make target with its record; the random start
-       run is to come
+     - startup exists; the en pulse and random start runs are make targets with their
+       records
    * - 8
      - No row fails an output in triode at 0.45 V, since vdda crosses no Vds of the output stack
      - Serious

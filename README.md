@@ -34,38 +34,56 @@ ngspice through d_cosim and Verilator.
 
 ## Results
 
-Every figure below comes from a schematic simulation of the transistor netlists, with the SAR
-co-simulated, run by `signoff sim signoff/arkose_bias.toml BENCH --corner CORNER` (the bench is
-named in the table). Mismatch figures use signoff's fixed seeds at tt. No figure comes from an
-extracted layout or from the model yet, since neither exists.
+Every figure below comes from a simulation of the transistor netlists with the SAR
+co-simulated. The distribution array is simulated from its extracted layout (capacitance only)
+and every other block from its schematic, which carries estimated wire loads. Mismatch figures
+use signoff's fixed seeds at tt. No figure comes from the model yet, since it does not exist.
+The figures are those of the `signoff run` of CI on a clean clone at commit e6171d3, and agree
+with the `signoff sim` runs made while the design was closed. The supply current at ss_cold and
+ff_hot, where no row holds it, comes from one of those `signoff sim` runs.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| gm after trim, error from f x C of the capacitor's own value | within 8% | +2.50% (code 30) | +4.52% (code 29) | +0.43% (code 24) | trim |
-| gm after trim, 10 mismatch samples | within 8% | +0.48 to +6.15% | | | trim |
-| gm after trim (stretch) | within 4% | met | missed, +4.52% | met | trim |
-| gm before trim, code 32 (reported only) | none | +4.80% | +8.52% | +12.60% | trim |
-| Channel unity-gain frequency after trim | 334.4 to 425.6 kHz | 403.3 kHz | 418.7 kHz | 383.6 kHz | trim |
-| Channel unity-gain frequency, 10 mismatch samples | 334.4 to 425.6 kHz | missed, 358.8 to 462.3 kHz | | | trim |
-| Lock after each 10 us ramp, from the ramp's start | 30 us or less | 24.1 us (code 30) | 26.1 us (code 29) | 22.9 us (code 24) | startup |
-| Least output current 1 us after each lock | 1.2 uA or more | 2.61 uA | 2.64 uA | 2.59 uA | startup |
-| vdda current after lock, outputs and logic excluded | 40 uA or less at tt | 19.97 uA | 18.25 uA | 24.54 uA | startup |
+| gm after trim, error from f x C of the capacitor's own value | within 8% | +3.08% (code 28) | +5.77% (code 26) | +1.94% (code 24) | trim |
+| gm after trim, 10 mismatch samples | within 8% | +1.75 to +7.76% | | | trim |
+| gm after trim (stretch) | within 4% | met | missed, +5.77% | met | trim |
+| gm before trim, code 32 (reported only) | none | +8.80% | +10.15% | +14.33% | trim |
+| Channel unity-gain frequency after trim | 334.4 to 425.6 kHz | 392.5 kHz | 404.3 kHz | 382.0 kHz | trim |
+| Channel unity-gain frequency, 10 mismatch samples | 334.4 to 425.6 kHz | 380.0 to 419.8 kHz | | | trim |
+| Lock after each 10 us ramp, from the ramp's start | 30 us or less | 22.6 us (code 28) | 24.7 us (codes 26, 25) | 21.4 us (codes 24, 23) | startup |
+| Least output current, mean from 1 to 2 us after each lock | 1.2 uA or more | 2.50 uA | 2.40 uA | 2.54 uA | startup |
+| vdda current after lock, outputs and logic excluded | 40 uA or less at tt | 20.7 uA | 18.2 uA | 25.8 uA | startup |
 | Reference core current 10 us after each ramp | 1.0 uA or more | 2.02 uA | 1.60 uA | 2.63 uA | ref_startup |
-| Output shift, vdda 1.6 to 2.0 V, code 0, 32, 63, output at 0.45 and 1.2 V | under 2% | 0.196% | 0.187% | 0.232% | supply |
-| Output mismatch sigma, code 32, 30 samples | 2% or less | 1.11% | | | match |
-| Integrator loop phase margin, worse state | 60 deg or more | 65.9 deg | 62.8 deg | 62.4 deg | integrator_loop |
-| Output ripple per volt of 100 kHz supply ripple (stretch) | under 1%/V | missed, 198%/V | missed, 316%/V | missed, 116%/V | ripple |
+| Output shift, vdda 1.6 to 2.0 V, code 0, 32, 63, output at 0.45 and 1.2 V | under 2% | 0.193% | 0.182% | 0.230% | supply |
+| Output mismatch sigma, code 32, 30 samples | 2% or less | 1.21% | | | match |
+| Integrator loop phase margin, worse state | 60 deg or more | 65.7 deg | 64.3 deg | 62.5 deg | integrator_loop |
+| Output ripple per volt of 100 kHz supply ripple (stretch) | under 1%/V | 0.42%/V | 0.55%/V | 0.44%/V | ripple |
 
-The trim and startup figures come from the `signoff run` of CI at the commit that added the
-unity-feedback bias of the bench channels, and the other figures from `signoff sim` runs of the
-same circuits. Both searches of the startup bench end on the code that the trim bench finds at
-the same corner. The rows of the model, the logic bench, the reset test, the OpenROAD flow
-and the array's area have no bench yet and stand in `signoff/pending`.
+The array's own configuration (`signoff/ab_mirror_array.toml`) checks the drawn array alone.
+Its DRC is clean in the kit's KLayout deck and in Magic, its LVS matches, and with 4.2 uA in an
+output at 0.45 V stays within 0.17% (tt), 0.12% (ss_cold) and 0.29% (ff_hot) of its current at
+1.2 V on the extracted netlist, against 1%. It measures 2,387 um2.
+
+Runs kept outside CI are make targets that write their record, with the commit that made it,
+under `benches/records/`:
+
+| Run | Target | Result |
+|---|---|---|
+| Trim loop at the corners and crossings (ss at -20 C with 1.6 and 2.0 V, ff at 85 C with 1.6 and 2.0 V, res and cap high and low against tt), with the packet charge against C x Vs | `make crossings-trim` | locks at every one, codes 17 to 43, gm +1.9 to +5.8%, packet charge 0.958 to 1.080 of C x Vs |
+| Each block's shortest bench at the same corners | `make crossings` | every row met; integrator reset state has 1 degree of margin at ff, 85 C, 1.6 V (see the design notes) |
+| Clock generator at 36 combinations of process, passives, supply and temperature | `make clockgen-corners` | phases in order at all 36, smallest gap 1.66 ns |
+| Typical trim loop at half the time step (1.25 ns) | `make half-step` | the same six decisions, code 28 and gm +3.08% as at 2.5 ns |
+| en pulsed low for 2 us during a search and after lock, tt | `make recorded-runs` | no lock before the pulse; lock 15.2 us after each return of en, code 28 both times, as trim |
+| Start from seeded random SAR states (seeds 1 and 2), tt | `make random-start` | seed 1 starts with cal_en high, seed 2 with lock high; both clear at the first clock edge and lock 14.7 us in, on codes 29 and 28 against trim's 28 |
+| 60 us supply ramp at ff_hot against the trim code there | `make recorded-runs` | ref_ok at 1.28 V, lock 53.0 us after the ramp's start, code 24, as trim at ff_hot |
+
+The rows of the model, the logic bench, the reset test and the OpenROAD flow have no bench yet
+and stand in `signoff/pending`, with the other open items.
 
 ## Running it
 
-You need the machine's EDA tools on PATH (ngspice with d_cosim, Verilator, the SKY130 kit under
-`$PDK_ROOT`) and the sign-off command `signoff`, which the project uses as its judge and does
+You need the machine's EDA tools on PATH (ngspice with d_cosim, Verilator, Magic, netgen and
+KLayout, the SKY130 kit under `$PDK_ROOT`) and the sign-off command `signoff`, which the project uses as its judge and does
 not contain. The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
@@ -83,18 +101,33 @@ make test
 ```
 
 Every bench has its own target (`make bench-trim CORNER=ss_cold`), and `make signoff` runs the
-whole sign-off. CI runs `.ci/run`, which builds the logic from source, runs the tests and then
-`signoff run` on each configuration in `signoff/`.
+whole sign-off. `make layout` draws the array into `build/layout/`. CI runs `.ci/run`, which
+builds the logic and the layout from source, runs the tests and then `signoff run` on each
+configuration in `signoff/`.
 
 ## Run time
 
-The benches cap ngspice's time step at 0.5 ns, because longer steps let the kit flip-flops and
-the latch resolve wrongly (see the design notes). One typical trim run, the search from a settled
-supply plus the held-code measurements, takes about 16 CPU-minutes, and one startup run with its
-two searches about 40 CPU-minutes, against the 3 and 6 of the plan. The whole of CI took 56
-minutes on 8 cores, of which 53 were `signoff run`, about 330 CPU-minutes in all. On a 2-core
-machine it would take about 165 minutes, over the 120-minute bound, so the run time is an open
-item of the next design step.
+The loop benches run ngspice with `set xtrtol=3` and a 2.5 ns cap on the time step. The first
+cut needed a 0.5 ns cap with trtol at 1, because races in the retiming let kit flops and the
+latch resolve wrongly at longer steps. With the races out of the sequence, a trim run at tt at
+half the step gives the same decisions, code and gm. Profiled with `rusage all` over the first
+3 us of the typical loop, the change cut accepted points from 12,351 to 4,895, rejected points
+from 3,346 to 1,675 and iterations from 65,927 to 35,090. The SAR now waits three bit periods
+for the blocks to settle instead of four, which ends a search 1.6 us sooner.
+
+| Run at tt | First cut | Races fixed, first replica | Final design, in CI | Plan |
+|---|---|---|---|---|
+| One trim run, from en rising on a settled supply to the held-code measurements | 13.7 CPU-minutes | 6.1 CPU-minutes | about 11 CPU-minutes | 6 |
+| One startup run, two supply ramps and searches | about 40 CPU-minutes | 14.2 CPU-minutes | 22.6 CPU-minutes | 15 |
+| Whole CI on 8 cores | 56 minutes, about 330 CPU-minutes | | 34.7 minutes, 194 CPU-minutes | 45 minutes, 200 CPU-minutes |
+
+The middle column was measured alone with `/usr/bin/time` on `signoff sim`, before the replica
+became the channel's copy. The last column comes from the clean-clone CI run at commit e6171d3
+(`/usr/bin/time` on `.ci/run`, with the run folders' times for single runs). There eight trim
+runs shared the cores at once, and the three startup runs ran nearly alone, so the startup
+figure is its own cost. It stays under half of the bench's 60-minute guard, but it is over the
+plan's 15 CPU-minutes, and it stands in the pending list. On a 2-core machine CI would take
+about 100 minutes.
 
 ## Files
 
@@ -102,7 +135,8 @@ item of the next design step.
 |---|---|
 | cells/ | one hand-written subcircuit a block, the top level `arkose_bias.spice` and the co-simulated logic `ab_logic.spice` |
 | rtl/ | the SAR and its d_cosim wrapper, and the make fragment that verilates them |
-| benches/ | ngspice decks, the trim command bench and its measurements, bench-only circuits in `lib/` |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement code, with their inputs in `cases/` |
-| doc/ | design notes and the design review's findings |
+| benches/ | ngspice decks, the trim command bench and its measurements, bench-only circuits in `lib/`, the crossing corners and the records of the runs kept outside CI |
+| layout/ | the Magic script that draws the distribution array, its make fragment and the plot of the layout |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| tests/ | tests of the measurement code, with their inputs in `cases/`, and the planted faults in `faults/` |
+| doc/ | design notes, the design review's findings and the picture of the array's layout |
