@@ -51,7 +51,6 @@ RECORD_HEADER = echo "Recorded by make $@ at commit $$(git rev-parse --short HEA
 
 # Run each block's shortest bench at the corners and crossings
 # Leave out supply and ref_supply, which sweep vdda themselves.
-# The supply and ref_supply benches sweep vdda themselves, so they stay out of this list.
 crossings: rtl layout
 	@mkdir -p $(RECORDS)
 	{ $(RECORD_HEADER); signoff sim $(CROSSINGS) $(BLOCK_BENCHES) --corner $(CROSSING_CORNERS) -j 4 --out build/crossings 2>&1; } | tee $(RECORDS)/crossings.txt

@@ -6,6 +6,9 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import MeasureError, read_figures as read_all_figures
+
 PROCESSES = ["ss", "tt", "ff"]
 PASSIVES = ["low", "nominal", "high"]
 SUPPLIES = ["1.6", "2.0"]
@@ -48,22 +51,11 @@ def header(pdk, process, passives, vdd, temp):
 
 
 def read_figures(text, names):
-    # Take each "name = value" line, one value a name
-    found = {}
-    for line in text.splitlines():
-        parts = line.split("=")
-        if len(parts) != 2:
-            continue
-        name = parts[0].strip()
-        if name in names:
-            try:
-                found[name] = float(parts[1].split()[0])
-            except (ValueError, IndexError):
-                raise CornerError(f"{name} has no number: {line.strip()}")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise CornerError(f"missing {', '.join(missing)}")
-    return found
+    # Keep the last value printed under each name
+    try:
+        return {name: values[-1] for name, values in read_all_figures(text, names).items()}
+    except MeasureError as error:
+        raise CornerError(str(error))
 
 
 def simulate(root, deck, work, combination):

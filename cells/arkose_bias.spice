@@ -22,6 +22,7 @@ Xlog vddd vss clk_int en ref_ok dec trim0 trim1 trim2 trim3 trim4 trim5 lock cal
 + rst_req dump_req run_req flip_req swap_req strobe_req chop ab_logic
 
 * Estimated wire loads of the nets between blocks
+* Land vbp's wiring on vdda, since it runs over a vdda-tied shield against supply ripple
 Cw_vbp vbp vdda 20f
 Cw_idac idac vss 10f
 Cw_ioutr ioutr vss 5f
