@@ -33,6 +33,15 @@ clockgen latch:
 clockgen-corners:
 	$(PYTHON) benches/clockgen_corners.py benches/records/clockgen_corners.md
 
+# Run the SAR's reset test in Icarus
+.PHONY: reset flow
+reset:
+	bash benches/reset.sh
+
+# Place and route the SAR in the OpenROAD flow, work in build/flow
+flow:
+	$(PYTHON) flow/run_flow.py
+
 # Run the whole sign-off
 signoff: rtl layout
 	signoff run $(CONFIG)

@@ -1,0 +1,21 @@
+#!/usr/bin/env bash
+# ARKOSE-BIAS reset test runner
+set -euo pipefail
+
+root="$(cd "$(dirname "$0")/.." && pwd)"
+work="${SIGNOFF_DIR:-$root/build/reset}"
+mkdir -p "$work"
+
+# Read the netlist under sign-off, which this test does not simulate
+if [ -n "${SIGNOFF_NETLIST:-}" ]; then
+    head -c 1 "$SIGNOFF_NETLIST" > /dev/null
+fi
+
+# Compile the SAR and its test
+echo "reset: compiling in $work"
+iverilog -g2012 -Wall -Wno-timescale -o "$work/reset_tb.vvp" "$root/benches/reset_tb.sv" "$root/rtl/ab_sar.sv"
+
+# Run it, failing on a fatal error or a missing figure
+echo "reset: running"
+vvp -n "$work/reset_tb.vvp" | tee "$work/reset.log"
+grep -q "^unknown_outputs = " "$work/reset.log" || { echo "reset: no figure printed"; exit 1; }
