@@ -18,9 +18,11 @@ export SDC_FILE = $(SAR_FLOW_DIR)/ab_sar.sdc
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SAR_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SAR_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export HOLD_SLACK_MARGIN = 0.1
+
+# Repair hold to 0.25 ns, because no kit Liberty reaches the 2.0 V end of the supply
+export HOLD_SLACK_MARGIN = 0.25
 export TNS_END_PERCENT = 100
 
-# Size the core for a third of its area in cells
+# Fill 30% of the core with cells
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.5
