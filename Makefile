@@ -87,3 +87,28 @@ random-start: layout
 	    echo "random start from seed $$seed" && \
 	    signoff sim $(CONFIG) random_start --corner tt --out build/random_start 2>&1; done; } \
 	  | tee $(RECORDS)/random_start.txt
+
+# Plot the datasheet's figures from a whole run, for example
+# make datasheet-plots PLOT_RUN=../clone/build/signoff/arkose_bias PLOT_RUN_NAME="the CI run at commit abc1234"
+PLOT_RUN ?= build/signoff/arkose_bias
+PLOT_RUN_NAME ?= the run in $(PLOT_RUN)
+PLOT_BUILD := build/plots
+PLOT_VENV := build/plots_venv
+PLOT_CORNERS := tt ss_cold ff_hot
+comma := ,
+
+# Run ref_supply one corner at a time, since signoff refuses a list of corners for a bench that
+# sets its own vdda. Run startup at tt only where the whole run kept no waveform.
+.PHONY: datasheet-plots
+datasheet-plots: rtl layout layout-plot
+	@test -f $(PLOT_RUN)/spec/values.csv || { echo "plots: $(PLOT_RUN) holds no spec/values.csv"; exit 1; }
+	@python3 -c "import matplotlib" 2>/dev/null || test -x $(PLOT_VENV)/bin/python || \
+	  { echo "plots: installing matplotlib in $(PLOT_VENV)"; python3 -m venv $(PLOT_VENV) && $(PLOT_VENV)/bin/pip install -q matplotlib; }
+	signoff sim $(CONFIG) dac_sweep array_headroom --corner $(subst $() $(),$(comma),$(PLOT_CORNERS)) -j 2 --out $(PLOT_BUILD)/blocks
+	for corner in $(PLOT_CORNERS); do \
+	  signoff sim $(CONFIG) ref_supply --corner $$corner --out $(PLOT_BUILD)/ref_supply_$$corner || exit 1; done
+	@test -f $(PLOT_RUN)/spec/startup/tt/startup_wave.txt || \
+	  { echo "plots: $(PLOT_RUN) kept no startup waveform, running startup at tt"; \
+	    signoff sim $(CONFIG) startup --corner tt --out $(PLOT_BUILD)/startup; }
+	$$(python3 -c "import matplotlib" 2>/dev/null && echo python3 || echo $(PLOT_VENV)/bin/python) \
+	  doc/plots.py $(PLOT_RUN) --name "$(PLOT_RUN_NAME)" --benches $(PLOT_BUILD) --out doc/plots

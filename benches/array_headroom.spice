@@ -35,5 +35,13 @@ let high_ua = -i(Vo0)*1e6
 echo "iout_high_ua = $&high_ua"
 let shift = 100 * ($low - high_ua) / high_ua
 echo "iout_headroom_pct = $&shift"
+
+* Sweep iout0 from 0 V to the supply for the datasheet
+let top_v = v(vdda)
+dc Vo0 0 $&top_v 0.01
+let iout0_ua = -i(Vo0)*1e6
+set wr_singlescale
+set wr_vecnames
+wrdata headroom_sweep.txt iout0_ua
 .endc
 .end

@@ -74,5 +74,21 @@ let idac_lock_ua = i(Vidac)*1e6
 let iout0_lock_ua = -i(Vo0)*1e6
 echo "idac_lock_ua = $&idac_lock_ua"
 echo "iout0_lock_ua = $&iout0_lock_ua"
+
+* Step through every code for the datasheet, half unit off
+alter Vlock dc = 0
+set code = 0
+repeat 64
+  foreach bit 0 1 2 3 4 5
+    let level = (floor($code / 2^$bit) - 2*floor($code / 2^($bit + 1))) * $supply
+    alter Vt$bit dc = level
+  end
+  op
+  let transfer_ua = -i(Vo0)*1e6
+  echo "transfer_code = $code"
+  echo "transfer_ua = $&transfer_ua"
+  let next_code = $code + 1
+  set code = "$&next_code"
+end
 .endc
 .end

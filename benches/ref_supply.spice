@@ -35,6 +35,8 @@ Cload_vbp vbp vdda 2p
 
 .control
 save v(vdda) i(Vcopy) i(Vidac) i(Vo0) i(Vo1) i(Vsupply)
+set wr_singlescale
+set wr_vecnames
 
 * Run each held code
 foreach code 0 32 63
@@ -66,6 +68,9 @@ foreach code 0 32 63
   echo "idac_shift_pct = $&idac_shift"
   echo "iout_low_shift_pct = $&iout_low_shift"
   echo "iout_high_shift_pct = $&iout_high_shift"
+
+  * Keep the ramp for the datasheet
+  wrdata supply_code{$code}.txt v(vdda) i(Vo0) i(Vo1)
 end
 .endc
 .end

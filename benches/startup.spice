@@ -30,7 +30,7 @@ Clock lock 0 20f
 
 .control
 set xtrtol=3
-save v(lock) i(vdda) i(v.xloads.vm0) i(v.xloads.vm1) i(v.xloads.vm2) i(v.xloads.vm3)
+save v(vdda) v(lock) i(vdda) i(v.xloads.vm0) i(v.xloads.vm1) i(v.xloads.vm2) i(v.xloads.vm3)
 + i(v.xloads.vm4) i(v.xloads.vm5) i(v.xloads.vm6) i(v.xloads.vm7)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 tran 2.5n 84u 0 2.5n uic
@@ -79,5 +79,10 @@ foreach b 0 1 2 3 4 5
 end
 echo "lock_code = $&code1"
 echo "lock_code = $&code2"
+
+* Keep vdda, lock and the code for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.txt v(vdda) v(lock) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 .endc
 .end
