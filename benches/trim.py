@@ -64,6 +64,7 @@ Xloads vddch 0 {outputs} cm ab_channel_bank
 set xtrtol=3
 save {vectors}
 tran {step}n {stop}u 0 {step}n
+rusage all
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
