@@ -34,6 +34,7 @@ save v(vdda) v(lock) i(vdda) i(v.xloads.vm0) i(v.xloads.vm1) i(v.xloads.vm2) i(v
 + i(v.xloads.vm4) i(v.xloads.vm5) i(v.xloads.vm6) i(v.xloads.vm7)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 tran 2.5n 84u 0 2.5n uic
+rusage all
 
 * Lock time from each ramp's start (0 and 52 us)
 meas tran tlock1 when v(lock)=0.8 rise=1

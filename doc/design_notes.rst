@@ -243,6 +243,36 @@ Benches lost decisions at long time steps
    xtrtol 7 stays unusable: windows differed by more than 100 mV between 5 ns and 2.5 ns caps,
    because the virtual ground's settling in each phi2 was simulated several percent wrong.
 
+Loop runs over their CPU budget
+   The plan budgets 6 CPU-minutes for a trim run and 15 for a startup run at tt. Three attempts
+   are recorded, each judged by the loop's decisions at tt against the run it would replace
+   (schematic with the extracted array, `rusage all` after the transient).
+
+   #. Races out of the sequence, a 2.5 ns cap and xtrtol 3, as the note above says. With the
+      first replica a trim run took 6.1 CPU-minutes and a startup run 14.2, alone. With the
+      channel's copy as replica, a trim run at tt took 8.5 CPU-minutes with the helpers' runs
+      beside it (27,481 accepted and 8,961 rejected points, 194,089 iterations, 72% of the time
+      in device evaluation), and a startup run 22.6 in CI.
+   #. Looser time-step control, each from the same deck. xtrtol 5 and 7, chgtol 3e-14 and
+      1e-13 all broke the search: packets of 0.08 to 0.17 or 1.12 to 1.19 of C x Vs, codes 36
+      to 40 instead of 28, or only four deciding windows. The switched capacitor's charge
+      sharing and the clock generator's edges need the default charge tolerance. vntol 1e-5
+      with abstol 1e-11 was slower, over 20 CPU-minutes before it was stopped at 18.5 us.
+      itl4 40 left every count unchanged, so the rejected points come from the truncation
+      error and not from failed iterations.
+   #. The KLU solver (`options = "klu"` in the sign-off configuration), which left the points
+      and iterations as they were and cut the matrix factor time over the first 3 us at tt
+      from 25.0 to 6.9 s, and that slice from 127 to 131 CPU-seconds down to 94, run side by
+      side. A whole trim run at tt gave code 28 and gm +3.0812% as before, with deciding
+      windows within 6 mV of the default solver's. A startup run at tt gave codes 28 and 29,
+      against 28 and 28 with the default solver, because the second search's last window
+      sits within a few millivolts of its threshold.
+
+   The budget stays out of reach. Each 100 ns clock period takes about 170 time points, most of
+   them at the edges of the clock generator's delay line, whose 259 kit transistors switch in
+   every period. A clock generator with fewer stages is the lever left. The best figures are
+   those of the last CI run in the README.
+
 Clock gate passed a runt at lock
    The and2 gate on clk_int passed a pulse of about 0.5 ns when cal_en changed on the same
    edge, and the start flop took it. The kit's latch-based clock gate (dlclkp) now passes or
