@@ -262,7 +262,7 @@ Loop runs over their CPU budget
       error and not from failed iterations.
    #. The KLU solver (`options = "klu"` in the sign-off configuration), which left the points
       and iterations as they were and cut the matrix factor time over the first 3 us at tt
-      from 25.0 to 6.9 s, and that slice from 127 to 131 CPU-seconds down to 94, run side by
+      from 25.0 to 6.9 s, and the slice from about 130 CPU-seconds to 94, run side by
       side. A whole trim run at tt gave code 28 and gm +3.0812% as before, with deciding
       windows within 6 mV of the default solver's. A startup run at tt gave codes 28 and 29,
       against 28 and 28 with the default solver, because the second search's last window
