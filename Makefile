@@ -87,3 +87,12 @@ random-start: layout
 	    echo "random start from seed $$seed" && \
 	    signoff sim $(CONFIG) random_start --corner tt --out build/random_start 2>&1; done; } \
 	  | tee $(RECORDS)/random_start.txt
+
+# Run the model bench at one corner, for example make bench-model CORNER=ss_cold
+.PHONY: bench-model bench-logic
+bench-model: rtl layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
+
+# Run the logic bench around the model
+bench-logic:
+	signoff sim $(CONFIG) logic

@@ -1,0 +1,73 @@
+// ARKOSE-BIAS reference model
+
+`timescale 1ns / 1ps
+
+module ab_reference_model (
+    input  logic en,
+    input  real  vdda,
+    input  real  temperature,
+    output real  core_current,
+    output real  headroom,
+    output logic ref_ok
+);
+
+    `include "ab_reference_parameters.svh"
+    `include "ab_interpolate.svh"
+
+    localparam real STEP_NS = 5.0;
+
+    real  settled_current;
+    real  running_ns;
+    logic supply_ok;
+    logic current_ok;
+    logic headroom_ok;
+    logic checks_ok;
+
+    initial begin
+        core_current = 0.0;
+        running_ns = 0.0;
+        headroom = 0.0;
+        supply_ok = 1'b0;
+        current_ok = 1'b0;
+        headroom_ok = 1'b0;
+        checks_ok = 1'b0;
+        ref_ok = 1'b0;
+    end
+
+    always #(STEP_NS) begin
+        // Scale the settled current with supply and temperature
+        settled_current = interpolate(vdda, supply_points, current_points)
+                          * interpolate(temperature, temperature_points, temperature_scale)
+                          / interpolate(CORNER_TEMPERATURE, temperature_points, temperature_scale);
+
+        // Start the core a fixed delay after en, once the supply can carry it
+        // The delay stands for the start-up leg pulling the core out of its zero state.
+        if (!en || vdda < START_SUPPLY) running_ns = 0.0;
+        else running_ns = running_ns + STEP_NS;
+        core_current = running_ns > START_DELAY_NS ? settled_current : 0.0;
+
+        // Read the diode copy's level, held low while the core is off
+        headroom = core_current > CURRENT_TRIP ? interpolate(vdda, supply_points, headroom_points) : 0.0;
+
+        // Check supply and core current
+        if (vdda > SUPPLY_TRIP_RISE) supply_ok = 1'b1;
+        else if (vdda < SUPPLY_TRIP_FALL) supply_ok = 1'b0;
+        current_ok = supply_ok && core_current > CURRENT_TRIP;
+
+        // Check headroom, with a lower threshold once ref_ok is up
+        headroom_ok = headroom > (ref_ok ? HEADROOM_TRIP_FALL : HEADROOM_TRIP_RISE);
+
+        checks_ok = en && supply_ok && current_ok && headroom_ok;
+    end
+
+    // Raise ref_ok a settling delay after every check passes, drop it at once
+    always @(checks_ok) begin
+        if (!checks_ok) ref_ok = 1'b0;
+    end
+
+    always @(posedge checks_ok) begin
+        #(REF_OK_DELAY_NS);
+        if (checks_ok) ref_ok = 1'b1;
+    end
+
+endmodule
