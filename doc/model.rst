@@ -22,8 +22,8 @@ corner being judged. The parameters are never committed.
      - Core current against vdda and temperature, its start-up, and ref_ok from the supply,
        current and headroom checks
      - Core current and diode-copy level on a 100 us ramp from 1.0 V to 2.0 V, each check's trip
-       on the rise and release on the fall, core current from -20 C to 85 C, delay from en to
-       the current check
+       on the rise and release on the fall, the current check's trip with vbp forced from the
+       bench, core current from -20 C to 85 C, delay from en to the current check
    * - ``ab_trim_dac_model``
      - Replica tail current against code, half unit on at lock, scaled with the core current
      - Tail current at all 64 codes with the half unit off and on
@@ -44,8 +44,12 @@ The balance ratio is the gm at which a transistor window ends at vref, divided b
 than C x Vs and the replica mirror lags at each chop reversal. The model must carry it, or it
 would end a code or two below the transistor loop. The bench picks two codes about two codes
 either side of the expected balance, runs one bit period of the whole calibration core at each
-with the SAR's requests played from the bench, and reads vout minus vref at each window's end.
-The line through the two windows gives the balance and the window gain.
+with the SAR's requests played from the bench, and reads vout minus vref where the strobe rises.
+The first code runs for two bit periods and its first window is discarded, because it still
+reads about 3 mV low.
+The line through the two windows gives the balance and the window gain. Read the window at the
+strobe, not at the window's end, because vout still moves by 5 to 15 mV after the dump, which
+is as much as half a code.
 
 Running the model bench
 -----------------------
@@ -56,8 +60,8 @@ Build once with ``make rtl layout``, then run one corner at a time::
 
 The bench characterises the blocks, runs the model from a settled supply with en rising at
 0.5 us, then runs the transistor loop of the trim bench from the same start and compares the
-two codes. The transistor loop costs most of the run's CPU time, and the window deck most of the
-rest. Any failed simulation or unread figure ends the bench with a non-zero exit.
+two codes. The transistor loop costs most of the run's CPU time, and the window deck, about 3
+CPU-minutes at tt, most of the rest. Any failed simulation or unread figure ends the bench with a non-zero exit.
 
 .. list-table::
    :header-rows: 1
