@@ -121,3 +121,12 @@ datasheet-plots: rtl layout layout-plot
 	    signoff sim $(CONFIG) startup --corner tt --out $(PLOT_BUILD)/startup; }
 	$$(python3 -c "import matplotlib" 2>/dev/null && echo python3 || echo $(PLOT_VENV)/bin/python) \
 	  doc/plots.py $(PLOT_RUN) --name "$(PLOT_RUN_NAME)" --benches $(PLOT_BUILD) --out doc/plots
+
+# Run the model bench at one corner, for example make bench-model CORNER=ss_cold
+.PHONY: bench-model bench-logic
+bench-model: rtl layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
+
+# Run the logic bench around the model
+bench-logic:
+	signoff sim $(CONFIG) logic
