@@ -4,8 +4,8 @@ Design review findings
 The plan of ARKOSE-BIAS was reviewed before design work began, by readers who had only the
 specification and the plan. Each finding below names the failing case that was worked through,
 its severity, the fix that the plan now carries, and the test or run that covers it. The last
-column says whether that test exists in the project today. A test marked "to come" is listed in
-signoff/pending under its own key until it is built.
+column says whether that test exists in the project today. Every test named here exists. Where
+its target is still missed, the miss stands in signoff/pending with its best figure.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +47,7 @@ signoff/pending under its own key until it is built.
      - Moderate
      - Half-LSB rounding unit, sampled step, restated budget
      - gm_trimmed_stretch; model_agreement
-     - gm_trimmed_stretch exists; the model is to come
+     - exists
    * - 5
      - DAC centred on code 32 runs out at ss_cold (code 55 to 57 needed)
      - Moderate
@@ -59,7 +59,8 @@ signoff/pending under its own key until it is built.
      - Serious
      - ref_ok needs the output headroom as well as the core current
      - Recorded 60 us ramp at ff_hot against the trim code; the model's long ramps
-     - the 60 us ramp is a make target with its record; the model is to come
+     - exists; the 60 us ramp is a make target with its record, and the model bench prints the
+       long ramps at every corner
    * - 7
      - No power-on reset: a second supply ramp keeps the old lock with no search
      - Serious
@@ -122,7 +123,7 @@ signoff/pending under its own key until it is built.
      - Serious
      - The unit is off during the search and on at lock
      - model_agreement; a logic bench case just above and just below a code
-     - to come
+     - exists
    * - 17
      - After the last phi1s the held gates keep driving the virtual ground (2.1% for a strobe
        25 ns late)
@@ -142,7 +143,8 @@ signoff/pending under its own key until it is built.
      - Moderate
      - ref_ok detects vdda less a copy of the tail-bias diode above 0.45 V
      - The model's long ramps; the recorded 60 us ramp
-     - the 60 us ramp is a make target with its record; the model is to come
+     - exists; the 60 us ramp is a make target with its record, and the model bench prints the
+       long ramps at every corner
    * - 20
      - vref sinks C x Vs each period in one sign, and the phi1s switch injects charge (0.3% each)
      - Moderate
@@ -236,9 +238,12 @@ follow the same columns.
    * - 31
      - A trim run cost about 16 CPU-minutes and a startup run about 40
      - Serious (schedule)
-     - Races removed, then the step cap raised from 0.5 ns to 2.5 ns with xtrtol 3, and three settling periods in place of four
-     - CPU time of the typical trim and startup runs and of CI, in the README
-     - exists
+     - Races removed, then the step cap raised from 0.5 ns to 2.5 ns with xtrtol 3, three settling
+       periods in place of four, and the KLU solver. Looser time-step control broke the search
+     - CPU time of the typical trim and startup runs and of CI, in the README, with three
+       recorded attempts in the design notes
+     - exists; both runs are still over the plan's 6 and 15 CPU-minutes, and stand in the
+       pending list
    * - 32
      - m=4 on the step's search source shared one mismatch draw among four devices
      - Minor
