@@ -82,8 +82,9 @@ and stand in `signoff/pending`, with the other open items.
 
 ## Running it
 
-You need the machine's EDA tools on PATH (ngspice with d_cosim, Verilator, Magic, netgen and
-KLayout, the SKY130 kit under `$PDK_ROOT`) and the sign-off command `signoff`, which the project uses as its judge and does
+You need the machine's EDA tools on PATH (ngspice with d_cosim, Verilator, Magic, netgen,
+KLayout, Icarus Verilog, Yosys and OpenROAD, the SKY130 kit under `$PDK_ROOT` and the OpenROAD
+flow under `$FLOW_HOME`) and the sign-off command `signoff`, which the project uses as its judge and does
 not contain. The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
@@ -104,6 +105,16 @@ Every bench has its own target (`make bench-trim CORNER=ss_cold`), and `make sig
 whole sign-off. `make layout` draws the array into `build/layout/`. CI runs `.ci/run`, which
 builds the logic and the layout from source, runs the tests and then `signoff run` on each
 configuration in `signoff/`.
+
+The model and the logic have targets of their own:
+
+| Target | What it runs |
+|---|---|
+| `make bench-model CORNER=tt` | characterises the blocks at one corner, runs the real-number model and the transistor loop from the same settled supply, and prints the code error and the long-ramp and linearity records |
+| `make bench-logic` | the self-checking Icarus bench around the model, a search just above and just below every code boundary and en and ref_ok falling during a search and after lock |
+| `make reset` | the SAR's reset test in Icarus, which counts unknown outputs after reset and after a loss of ref_ok |
+| `make flow` | places and routes the SAR in the kit's OpenROAD flow on sky130hd and times it at the slow and fast corners, in `build/flow` |
+| `make datasheet-plots PLOT_RUN=DIR PLOT_RUN_NAME=TEXT` | redraws the datasheet's plots from a whole sign-off run |
 
 ## Run time
 
@@ -135,8 +146,10 @@ about 100 minutes.
 |---|---|
 | cells/ | one hand-written subcircuit a block, the top level `arkose_bias.spice` and the co-simulated logic `ab_logic.spice` |
 | rtl/ | the SAR and its d_cosim wrapper, and the make fragment that verilates them |
+| model/ | the real-number SystemVerilog model of the reference, the trim DAC, the replica and the comparison, which drives the SAR unchanged |
+| flow/ | the OpenROAD flow's configuration and constraints for the SAR, and the script that runs it |
 | benches/ | ngspice decks, the trim command bench and its measurements, bench-only circuits in `lib/`, the crossing corners and the records of the runs kept outside CI |
 | layout/ | the Magic script that draws the distribution array, its make fragment and the plot of the layout |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | tests of the measurement code, with their inputs in `cases/`, and the planted faults in `faults/` |
-| doc/ | design notes, the design review's findings and the picture of the array's layout |
+| doc/ | the datasheet and its plots with their generator, the model's guide, design notes, the design review's findings and the picture of the array's layout |
