@@ -268,14 +268,19 @@ Loop runs over their CPU budget
       and iterations as they were and cut the matrix factor time over the first 3 us at tt
       from 25.0 to 6.9 s, and the slice from about 130 CPU-seconds to 94, run side by
       side. A whole trim run at tt gave code 28 and gm +3.0812% as before, with deciding
-      windows within 6 mV of the default solver's. A startup run at tt gave codes 28 and 29,
-      against 28 and 28 with the default solver, because the second search's last window
-      sits within a few millivolts of its threshold.
+      windows within 6 mV of the default solver's. In CI on a clean clone at commit a3761b6,
+      however, the loop locked at code 36 at ff_hot (gm +21.2%) in both the trim and the model
+      bench. Its first deciding window agreed in sign with the default solver's, and with the
+      same code its second read +570 mV against -194 mV. One mismatch sample's held deck read
+      gm 2243% off, and the integrator loop's operating point at tt converged only through
+      the transient fallback and gave no unity-gain frequency. The same trim run at ff_hot
+      with the default solver locked at code 24 with gm +1.94%, as before. KLU is therefore
+      not used. That CI run took 53.3 minutes and 256 CPU-minutes.
 
-   The budget stays out of reach. Each 100 ns clock period takes about 170 time points, most of
-   them at the edges of the clock generator's delay line, whose 259 kit transistors switch in
-   every period. A clock generator with fewer stages is the lever left. The best figures are
-   those of the last CI run in the README.
+   The budget stays out of reach, and the best figures are those of the first attempt, which
+   the README gives from the last CI run. Each 100 ns clock period takes about 170 time points,
+   most of them at the edges of the clock generator's delay line, whose 259 kit transistors
+   switch in every period. A clock generator with fewer stages is the lever left.
 
 Clock gate passed a runt at lock
    The and2 gate on clk_int passed a pulse of about 0.5 ns when cal_en changed on the same

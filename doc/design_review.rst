@@ -238,8 +238,9 @@ follow the same columns.
    * - 31
      - A trim run cost about 16 CPU-minutes and a startup run about 40
      - Serious (schedule)
-     - Races removed, then the step cap raised from 0.5 ns to 2.5 ns with xtrtol 3, three settling
-       periods in place of four, and the KLU solver. Looser time-step control broke the search
+     - Races removed, then the step cap raised from 0.5 ns to 2.5 ns with xtrtol 3, and three
+       settling periods in place of four. Looser time-step control and the KLU solver broke the
+       search
      - CPU time of the typical trim and startup runs and of CI, in the README, with three
        recorded attempts in the design notes
      - exists; both runs are still over the plan's 6 and 15 CPU-minutes, and stand in the
