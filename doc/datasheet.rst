@@ -103,8 +103,10 @@ Operation
 ---------
 
 Raise en with vdda up, or tie it to vdda. The reference starts by itself, and its ref_ok signal
-releases the SAR once the core current passes half of its nominal value and vdda less a copy of
-the channel's tail-bias diode leaves enough headroom for the outputs. The SAR then waits three bit
+releases the SAR once the core current passes the trip of its current check and vdda less a copy
+of the channel's tail-bias diode leaves enough headroom for the outputs. The current check trips
+at a quarter to a third of the core's nominal current, where the plan asks for half, as the last
+section says. The SAR then waits three bit
 periods of 1.6 us for the calibration blocks to settle and decides one bit in each following
 period. Each decision integrates the difference between the replica's current and the switched
 capacitor's current over 12 clock periods, with the step chopped so that offsets cancel. After
@@ -119,7 +121,8 @@ trim bench.
 .. figure:: plots/startup.png
    :width: 90%
 
-   vdda, lock and the trim code against time in the startup bench, which ramps vdda twice.
+   vdda, lock and the trim code against time in the startup bench at the three corners, which
+   ramps vdda twice.
 
 The trim DAC sets the current of every output together. The code steps the output by about
 2.5% of the typical locked current, and the half-LSB unit adds half a step at lock.
@@ -168,11 +171,12 @@ These come from the dac_sweep bench (reference and DAC as schematics, array extr
 Performance
 -----------
 
-Each figure is held by signoff to the limit of the specification. Unless noted, the values come
-from the ``signoff run`` of CI on a clean clone at commit e6171d3, in which the distribution array
-is simulated from its extracted layout (capacitance only) and every other block from its schematic
-with estimated wire loads. The SAR is co-simulated in every whole-circuit run. Mismatch uses
-signoff's fixed seeds at tt. No figure comes from the real-number model yet.
+Each figure is held by signoff to the limit of the specification. The values come from the
+``signoff run`` of CI on a clean clone at commit 847d953. In every transistor run the distribution
+array is simulated from its extracted layout (capacitance only) and every other block from its
+schematic with estimated wire loads, and the SAR is co-simulated in every whole-circuit run.
+Mismatch uses signoff's fixed seeds at tt. The model row compares the real-number model with the
+transistor loop at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -191,7 +195,7 @@ signoff's fixed seeds at tt. No figure comes from the real-number model yet.
      - +3.08% (code 28)
      - +5.77% (code 26)
      - +1.94% (code 24)
-     - +1.75 to +7.76% (10 samples)
+     - +1.75 to +7.76% (10 samples, codes 27 to 33)
      - schematic, array extracted
      - trim
    * - Replica gm after trim (stretch)
@@ -215,16 +219,16 @@ signoff's fixed seeds at tt. No figure comes from the real-number model yet.
      - 392.5 kHz
      - 404.3 kHz
      - 382.0 kHz
-     - 380.0 to 419.8 kHz (10 samples)
+     - 380.0 to 419.8 kHz (10 samples, 80 channels)
      - schematic, array extracted
      - trim
    * - Lock after each 10 us ramp, from the ramp's start
      - 30 us or less
-     - 22.6 us
-     - 24.7 us
-     - 21.4 us
+     - 22.6 us (codes 28, 28)
+     - 24.7 us (codes 25, 26)
+     - 21.4 us (codes 23, 24)
      -
-     - whole circuit, array extracted
+     - schematic, array extracted
      - startup
    * - Least output current 1 to 2 us after each lock (reference out of its zero state)
      - 1.2 uA or more
@@ -232,7 +236,7 @@ signoff's fixed seeds at tt. No figure comes from the real-number model yet.
      - 2.40 uA
      - 2.54 uA
      -
-     - whole circuit, array extracted
+     - schematic, array extracted
      - startup
    * - Reference core current 10 us after each ramp
      - 1.0 uA or more
@@ -248,7 +252,7 @@ signoff's fixed seeds at tt. No figure comes from the real-number model yet.
      - 18.2 uA (1)
      - 25.8 uA (1)
      -
-     - whole circuit, array extracted
+     - schematic, array extracted
      - startup
    * - Output shift as vdda goes from 1.6 to 2.0 V, codes 0, 32 and 63, output at 0.45 and 1.2 V
      - under 2%
@@ -292,15 +296,51 @@ signoff's fixed seeds at tt. No figure comes from the real-number model yet.
      - array
    * - Model's trim code against the transistor loop's
      - within 1 LSB
-     - open
-     - open
-     - open
+     - 0 LSB (28, 28)
+     - 0 LSB (26, 26)
+     - 0 LSB (24, 24)
      -
+     - model against schematic, array extracted
      - model
-     - model (not built)
 
-(1) The specification bounds supply current at tt only. These two values come from ``signoff
-sim`` runs of the startup bench made while the design was closed, not from the CI run.
+(1) The specification bounds supply current at tt only. The startup bench prints it at every
+corner, and these two values come from the same CI run's startup runs at ss_cold and ff_hot.
+
+The SAR's logic is checked on its RTL and through the kit's OpenROAD flow, each once and at no
+analog corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 15 15
+
+   * - Figure
+     - Limit
+     - Value
+     - Bench
+   * - Failed checks of the logic bench around the model
+     - 0
+     - 0
+     - logic
+   * - Checks made by the logic bench
+     - 64 or more
+     - 269
+     - logic
+   * - Unknown outputs after reset and after a loss of ref_ok, in Icarus
+     - 0
+     - 0
+     - reset
+   * - Violations after detailed routing, sky130hd
+     - 0
+     - 0
+     - flow
+   * - Worst setup or hold slack at the slow corner (ss, -40 C, 1.60 V), 5% derate
+     - 0 ns or more
+     - +1.703 ns
+     - flow
+   * - Worst setup or hold slack at the fast corner (ff, -40 C, 1.95 V), 5% derate
+     - 0 ns or more
+     - +0.245 ns
+     - flow
 
 .. figure:: plots/trim_gm.png
    :width: 75%
@@ -312,20 +352,93 @@ sim`` runs of the startup bench made while the design was closed, not from the C
 Model records
 -------------
 
-.. Model records: fill in when the real-number model and its command bench exist.
+The model bench characterises the reference, the DAC and the replica at each corner, then runs
+the real-number model over supply ramps that the transistor benches cannot afford. Lock is timed
+from the ramp's start. In a stalled ramp the supply rises over 10 us to 5 mV above or below
+ref_ok's rising threshold, stays there for 50 us and then rises on to its final value. These
+figures come from the model bench in the same CI run and gate nothing.
 
-The real-number model of the reference, DAC, replica and search is not built yet, so this
-section holds no record. It is to give the lock time and code over supply ramps from 10 us to
-1 ms and the DAC's linearity at each corner, with the parameters taken from block benches at the
-same corner.
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Supply ramp (model)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 10 us
+     - 22.55 us, code 28
+     - 24.75 us, code 26
+     - 21.05 us, code 24
+   * - 100 us
+     - 93.85 us, code 28
+     - 112.95 us, code 26
+     - 78.35 us, code 24
+   * - 1 ms
+     - 806.85 us, code 29
+     - 994.15 us, code 26
+     - 651.65 us, code 24
+   * - 10 us, stalled 5 mV above ref_ok's rise
+     - 22.55 us, code 29
+     - 24.75 us, code 26
+     - 21.05 us, code 24
+   * - 10 us, stalled 5 mV below ref_ok's rise
+     - 72.55 us, code 28
+     - 74.75 us, code 26
+     - 71.05 us, code 24
+
+At tt the 1 ms ramp and the ramp stalled above the threshold end one code above the settled
+run's 28, within the 1 LSB that the model is held to. Below the threshold the search waits for
+the stall to end and then runs once.
+
+The DAC's linearity comes from its characterisation over all 64 codes with the half unit off and
+on, in endpoint LSB. The reference's figures come from the same characterisation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Characterised figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - DAC worst DNL
+     - -0.009 LSB
+     - -0.013 LSB
+     - -0.007 LSB
+   * - DAC worst INL
+     - 0.006 LSB
+     - 0.009 LSB
+     - 0.005 LSB
+   * - DAC step at the output
+     - 60.3 nA
+     - 62.5 nA
+     - 69.6 nA
+   * - Half unit
+     - 0.483 LSB
+     - 0.484 LSB
+     - 0.483 LSB
+   * - Reference core current
+     - 2.00 uA
+     - 1.59 uA
+     - 2.60 uA
+   * - ref_ok rise and fall on a 100 us ramp
+     - 1.427 and 1.406 V
+     - 1.568 and 1.547 V
+     - 1.274 and 1.250 V
+   * - Core current at which the current check trips, vbp forced
+     - 0.57 uA
+     - 0.34 uA
+     - 0.84 uA
 
 Area
 ----
 
-The distribution array, the only block drawn so far, measures 2,387 um2. It is drawn in
+The distribution array, the only analog block drawn so far, measures 2,387 um2. It is drawn in
 common-centroid placement with dummy fingers at both ends and the cascodes in a second row, and
-its DRC is clean and its LVS matches. The other blocks are not drawn, so no area is given for the
-whole generator.
+its DRC is clean and its LVS matches. The SAR, placed and routed alone by the flow bench on
+sky130hd at 30% core utilisation, takes a die of 4,192 um2 with 2,107 um2 of cells. The other
+analog blocks are not drawn, so no area is given for the whole generator.
 
 .. figure:: ab_mirror_array_layout.png
    :width: 90%
@@ -345,16 +458,21 @@ Unmet and open items
      - Missed at ss_cold by +5.77%. The loop's own error of 3 to 6% comes from the packet gain
        error of the integrator, which is largest where the integrator is slowest, and from the
        replica mirror's lag at the chop reversals. The stretch row gates nothing
-   * - Model's trim code within 1 LSB of the transistor result
-     - Open, because the real-number model and its bench are not built
-   * - Logic bench, reset test and OpenROAD flow of the SAR
-     - Open, not built
    * - Integrator stability while held in reset
      - The reset state keeps 31 degrees of phase margin at tt, 17.5 at ff_hot and 1 at ff, 85 C,
        1.6 V, so it is not yet shown stable
    * - Replica output after lock
      - The replica's output floats once the integrator is off and moves vbp by about 0.1 mV for
        a few microseconds after lock
+   * - Trip of ref_ok's current check
+     - The check trips at 22 to 32% of the core's nominal current with vbp forced, where the plan
+       asks for half. The SAR could then begin its settling wait while the core current is still
+       rising. The startup bench's six ramps at the three corners lock within 1 code of the
+       trim bench's codes
+   * - Simulation cost
+     - A trim run takes about 9 CPU-minutes and a startup run about 22 at tt, against the plan's
+       6 and 15, and CI takes longer than its 45-minute and 200 CPU-minute aim. This bears on
+       verification time only, not on the circuit
 
 No release is cut while any open item stands.
 

@@ -34,13 +34,12 @@ ngspice through d_cosim and Verilator.
 
 ## Results
 
-Every figure below comes from a simulation of the transistor netlists with the SAR
+Every transistor figure below comes from a simulation of the transistor netlists with the SAR
 co-simulated. The distribution array is simulated from its extracted layout (capacitance only)
 and every other block from its schematic, which carries estimated wire loads. Mismatch figures
-use signoff's fixed seeds at tt. No figure comes from the model yet, since it does not exist.
-The figures are those of the `signoff run` of CI on a clean clone at commit e6171d3, and agree
-with the `signoff sim` runs made while the design was closed. The supply current at ss_cold and
-ff_hot, where no row holds it, comes from one of those `signoff sim` runs.
+use signoff's fixed seeds at tt. The figures are those of the `signoff run` of CI on a clean
+clone at commit 847d953, which ended in SIGNOFF OPEN with every row of the specification met.
+The datasheet gives the same run's figures in more detail.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -50,7 +49,7 @@ ff_hot, where no row holds it, comes from one of those `signoff sim` runs.
 | gm before trim, code 32 (reported only) | none | +8.80% | +10.15% | +14.33% | trim |
 | Channel unity-gain frequency after trim | 334.4 to 425.6 kHz | 392.5 kHz | 404.3 kHz | 382.0 kHz | trim |
 | Channel unity-gain frequency, 10 mismatch samples | 334.4 to 425.6 kHz | 380.0 to 419.8 kHz | | | trim |
-| Lock after each 10 us ramp, from the ramp's start | 30 us or less | 22.6 us (code 28) | 24.7 us (codes 26, 25) | 21.4 us (codes 24, 23) | startup |
+| Lock after each 10 us ramp, from the ramp's start | 30 us or less | 22.6 us (codes 28, 28) | 24.7 us (codes 25, 26) | 21.4 us (codes 23, 24) | startup |
 | Least output current, mean from 1 to 2 us after each lock | 1.2 uA or more | 2.50 uA | 2.40 uA | 2.54 uA | startup |
 | vdda current after lock, outputs and logic excluded | 40 uA or less at tt | 20.7 uA | 18.2 uA | 25.8 uA | startup |
 | Reference core current 10 us after each ramp | 1.0 uA or more | 2.02 uA | 1.60 uA | 2.63 uA | ref_startup |
@@ -58,11 +57,34 @@ ff_hot, where no row holds it, comes from one of those `signoff sim` runs.
 | Output mismatch sigma, code 32, 30 samples | 2% or less | 1.21% | | | match |
 | Integrator loop phase margin, worse state | 60 deg or more | 65.7 deg | 64.3 deg | 62.5 deg | integrator_loop |
 | Output ripple per volt of 100 kHz supply ripple (stretch) | under 1%/V | 0.42%/V | 0.55%/V | 0.44%/V | ripple |
+| Model's trim code against the transistor loop's (model and schematic) | 1 LSB or less | 0 (28, 28) | 0 (26, 26) | 0 (24, 24) | model |
+
+The specification bounds the supply current at tt alone, so its values at ss_cold and ff_hot
+are printed by the same run's startup bench but held to no limit. The logic rows run once, at
+no analog corner:
+
+| Row | Limit | Value | Bench |
+|---|---|---|---|
+| Failed checks of the logic bench around the model | 0 | 0 | logic |
+| Checks made by the logic bench | 64 or more | 269 | logic |
+| Unknown outputs after reset and after a loss of ref_ok, Icarus | 0 | 0 | reset |
+| Violations after detailed routing, OpenROAD flow on sky130hd | 0 | 0 | flow |
+| Worst setup or hold slack, slow corner (ss, -40 C, 1.60 V), 5% derate | 0 ns or more | +1.703 ns | flow |
+| Worst setup or hold slack, fast corner (ff, -40 C, 1.95 V), 5% derate | 0 ns or more | +0.245 ns | flow |
 
 The array's own configuration (`signoff/ab_mirror_array.toml`) checks the drawn array alone.
 Its DRC is clean in the kit's KLayout deck and in Magic, its LVS matches, and with 4.2 uA in an
 output at 0.45 V stays within 0.17% (tt), 0.12% (ss_cold) and 0.29% (ff_hot) of its current at
 1.2 V on the extracted netlist, against 1%. It measures 2,387 um2.
+
+Five faults are planted in `tests/faults/`, each a patch that signoff applies to a copy. In the
+CI run at commit 847d953 the reference without its cascodes was caught by supply_shift, the
+drawn array's left dummy gate landing on idac by the array's LVS, and the lock flop left out of
+reset by the reset test. The trim DAC's two top bits swapped at the top level moved the
+transistors' code 31 LSB from the model's at tt and 32 at ff_hot, but at ss_cold the patched
+chip's windows fell with gm and the model bench refused them, which signoff counts as no catch.
+That fault stays in as a listed miss in `signoff/pending`. The fifth, the decision latch's
+inputs swapped at the top level, is planted for the model row beside it.
 
 Runs kept outside CI are make targets that write their record, with the commit that made it,
 under `benches/records/`:
@@ -77,8 +99,8 @@ under `benches/records/`:
 | Start from seeded random SAR states (seeds 1 and 2), tt | `make random-start` | seed 1 starts with cal_en high, seed 2 with lock high; both clear at the first clock edge and lock 14.7 us in, on codes 29 and 28 against trim's 28 |
 | 60 us supply ramp at ff_hot against the trim code there | `make recorded-runs` | ref_ok at 1.28 V, lock 53.0 us after the ramp's start, code 24, as trim at ff_hot |
 
-The rows of the model, the logic bench, the reset test and the OpenROAD flow have no bench yet
-and stand in `signoff/pending`, with the other open items.
+The model bench also prints start-up over 100 us and 1 ms ramps and over ramps that stall near
+ref_ok's threshold, and the DAC's linearity, at each corner. The datasheet lists them.
 
 ## Running it
 
@@ -128,17 +150,22 @@ for the blocks to settle instead of four, which ends a search 1.6 us sooner.
 
 | Run at tt | First cut | Races fixed, first replica | Final design, in CI | Plan |
 |---|---|---|---|---|
-| One trim run, from en rising on a settled supply to the held-code measurements | 13.7 CPU-minutes | 6.1 CPU-minutes | about 11 CPU-minutes | 6 |
-| One startup run, two supply ramps and searches | about 40 CPU-minutes | 14.2 CPU-minutes | 22.6 CPU-minutes | 15 |
-| Whole CI on 8 cores | 56 minutes, about 330 CPU-minutes | | 34.7 minutes, 194 CPU-minutes | 45 minutes, 200 CPU-minutes |
+| One trim run, from en rising on a settled supply to the held-code measurements | 13.7 CPU-minutes | 6.1 CPU-minutes | about 9 CPU-minutes (8.75 in the loop's transient) | 6 |
+| One startup run, two supply ramps and searches | about 40 CPU-minutes | 14.2 CPU-minutes | 22.0 CPU-minutes | 15 |
+| Whole CI on 8 cores | 56 minutes, about 330 CPU-minutes | | 46.2 minutes, 256 CPU-minutes | 45 minutes, 200 CPU-minutes |
 
 The middle column was measured alone with `/usr/bin/time` on `signoff sim`, before the replica
-became the channel's copy. The last column comes from the clean-clone CI run at commit e6171d3
-(`/usr/bin/time` on `.ci/run`, with the run folders' times for single runs). There eight trim
-runs shared the cores at once, and the three startup runs ran nearly alone, so the startup
-figure is its own cost. It stays under half of the bench's 60-minute guard, but it is over the
-plan's 15 CPU-minutes, and it stands in the pending list. On a 2-core machine CI would take
-about 100 minutes.
+became the channel's copy. The last column comes from the clean-clone CI run at commit 847d953
+(`/usr/bin/time` on `.ci/run`, and `rusage all` in the run folders for single runs), in which
+the trim runs shared the cores with each other and with the model bench. Of its CPU time, the
+thirteen trim runs took about 118 CPU-minutes of transient analysis, the three startup runs 65,
+the model bench's three transistor loops 30 and the planted faults most of the rest.
+
+Both loop benches stay under half of their guards, but they and CI are over the plan's figures.
+Three attempts to cut them are recorded in the design notes: the races out with a longer step,
+looser time-step control and the KLU solver. The last two broke the search, so the design keeps
+the first. On a 2-core machine this CI would take about 130 minutes, over a 120-minute cut-off,
+and the three figures stand in the pending list.
 
 ## Files
 
