@@ -172,7 +172,7 @@ Performance
 -----------
 
 Each figure is held by signoff to the limit of the specification. The values come from the
-``signoff run`` of CI on a clean clone at commit 847d953. In every transistor run the distribution
+``signoff run`` of CI on a clean clone at commit cfcd6b4. In every transistor run the distribution
 array is simulated from its extracted layout (capacitance only) and every other block from its
 schematic with estimated wire loads, and the SAR is co-simulated in every whole-circuit run.
 Mismatch uses signoff's fixed seeds at tt. The model row compares the real-number model with the
@@ -470,7 +470,7 @@ Unmet and open items
        rising. The startup bench's six ramps at the three corners lock within 1 code of the
        trim bench's codes
    * - Simulation cost
-     - A trim run takes about 9 CPU-minutes and a startup run about 22 at tt, against the plan's
+     - A trim run takes about 8 CPU-minutes and a startup run about 20 at tt, against the plan's
        6 and 15, and CI takes longer than its 45-minute and 200 CPU-minute aim. This bears on
        verification time only, not on the circuit
 

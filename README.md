@@ -38,7 +38,7 @@ Every transistor figure below comes from a simulation of the transistor netlists
 co-simulated. The distribution array is simulated from its extracted layout (capacitance only)
 and every other block from its schematic, which carries estimated wire loads. Mismatch figures
 use signoff's fixed seeds at tt. The figures are those of the `signoff run` of CI on a clean
-clone at commit 847d953, which ended in SIGNOFF OPEN with every row of the specification met.
+clone at commit cfcd6b4, which ended in SIGNOFF OPEN with every row of the specification met.
 The datasheet gives the same run's figures in more detail.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
@@ -78,13 +78,14 @@ output at 0.45 V stays within 0.17% (tt), 0.12% (ss_cold) and 0.29% (ff_hot) of 
 1.2 V on the extracted netlist, against 1%. It measures 2,387 um2.
 
 Five faults are planted in `tests/faults/`, each a patch that signoff applies to a copy. In the
-CI run at commit 847d953 the reference without its cascodes was caught by supply_shift, the
+CI run at commit cfcd6b4 the reference without its cascodes was caught by supply_shift, the
 drawn array's left dummy gate landing on idac by the array's LVS, and the lock flop left out of
 reset by the reset test. The trim DAC's two top bits swapped at the top level moved the
 transistors' code 31 LSB from the model's at tt and 32 at ff_hot, but at ss_cold the patched
 chip's windows fell with gm and the model bench refused them, which signoff counts as no catch.
 That fault stays in as a listed miss in `signoff/pending`. The fifth, the decision latch's
-inputs swapped at the top level, is planted for the model row beside it.
+inputs swapped at the top level, is planted for the model row beside it and was caught there,
+with the codes 8 to 37 LSB apart at the three corners.
 
 Runs kept outside CI are make targets that write their record, with the commit that made it,
 under `benches/records/`:
@@ -150,22 +151,24 @@ for the blocks to settle instead of four, which ends a search 1.6 us sooner.
 
 | Run at tt | First cut | Races fixed, first replica | Final design, in CI | Plan |
 |---|---|---|---|---|
-| One trim run, from en rising on a settled supply to the held-code measurements | 13.7 CPU-minutes | 6.1 CPU-minutes | about 9 CPU-minutes (8.75 in the loop's transient) | 6 |
-| One startup run, two supply ramps and searches | about 40 CPU-minutes | 14.2 CPU-minutes | 22.0 CPU-minutes | 15 |
-| Whole CI on 8 cores | 56 minutes, about 330 CPU-minutes | | 46.2 minutes, 256 CPU-minutes | 45 minutes, 200 CPU-minutes |
+| One trim run, from en rising on a settled supply to the held-code measurements | 13.7 CPU-minutes | 6.1 CPU-minutes | 8.0 CPU-minutes in the loop's transient, with two short held decks after it | 6 |
+| One startup run, two supply ramps and searches | about 40 CPU-minutes | 14.2 CPU-minutes | 20.1 CPU-minutes | 15 |
+| Whole CI on 8 cores | 56 minutes, about 330 CPU-minutes | | 50.5 minutes, 264 CPU-minutes | 45 minutes, 200 CPU-minutes |
 
 The middle column was measured alone with `/usr/bin/time` on `signoff sim`, before the replica
-became the channel's copy. The last column comes from the clean-clone CI run at commit 847d953
+became the channel's copy. The last column comes from the clean-clone CI run at commit cfcd6b4
 (`/usr/bin/time` on `.ci/run`, and `rusage all` in the run folders for single runs), in which
 the trim runs shared the cores with each other and with the model bench. Of its CPU time, the
-thirteen trim runs took about 118 CPU-minutes of transient analysis, the three startup runs 65,
-the model bench's three transistor loops 30 and the planted faults most of the rest.
+thirteen trim runs took about 105 CPU-minutes of transient analysis, the three startup runs 60,
+the model bench's three transistor loops 24, and the planted faults, two of which run the model
+bench at three corners, with the remaining benches the other 75. The run before it, at commit
+847d953 with one fault fewer, took 46.2 minutes and 256 CPU-minutes.
 
 Both loop benches stay under half of their guards, but they and CI are over the plan's figures.
 Three attempts to cut them are recorded in the design notes: the races out with a longer step,
 looser time-step control and the KLU solver. The last two broke the search, so the design keeps
-the first. On a 2-core machine this CI would take about 130 minutes, over a 120-minute cut-off,
-and the three figures stand in the pending list.
+the first. On a 2-core machine this CI would take about 130 minutes or more, over a 120-minute
+cut-off, and the three figures stand in the pending list.
 
 ## Files
 
