@@ -162,12 +162,14 @@ the trim runs shared the cores with each other and with the model bench. Of its 
 thirteen trim runs took about 105 CPU-minutes of transient analysis, the three startup runs 60,
 the model bench's three transistor loops 24, and the planted faults, two of which run the model
 bench at three corners, with the remaining benches the other 75. The run before it, at commit
-847d953 with one fault fewer, took 46.2 minutes and 256 CPU-minutes.
+847d953 with one fault fewer, took 46.2 minutes and 256 CPU-minutes, and the clean-clone CI run
+at commit 0478c01, whose changes since cfcd6b4 touch only documents, took 62.9 minutes and 299
+CPU-minutes, so the figure moves by a fifth from run to run on this machine.
 
 Both loop benches stay under half of their guards, but they and CI are over the plan's figures.
 Three attempts to cut them are recorded in the design notes: the races out with a longer step,
 looser time-step control and the KLU solver. The last two broke the search, so the design keeps
-the first. On a 2-core machine this CI would take about 130 minutes or more, over a 120-minute
+the first. On a 2-core machine this CI would take about 130 to 150 minutes, over a 120-minute
 cut-off, and the three figures stand in the pending list.
 
 ## Files
