@@ -7,7 +7,7 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path, names):
+def read_table(path, names, scale=None):
     # Read an ngspice wrdata table written with wr_singlescale and wr_vecnames
     try:
         with open(path) as handle:
@@ -18,8 +18,8 @@ def read_wrdata(path, names):
         raise MeasureError(f"{path} is empty")
 
     header = [name.lower() for name in lines[0]]
-    if header[0] != "time":
-        raise MeasureError(f"{path} has no time column")
+    if scale is not None and header[0] != scale:
+        raise MeasureError(f"{path} has no {scale} column")
     missing = [name for name in names if name.lower() not in header]
     if missing:
         raise MeasureError(f"{path} lacks {', '.join(missing)}")
@@ -32,13 +32,22 @@ def read_wrdata(path, names):
             values = [float(field) for field in row]
         except ValueError:
             raise MeasureError(f"{path} line {number} is not numeric")
-        if any(math.isnan(value) for value in values):
-            raise MeasureError(f"{path} line {number} holds nan")
+        if any(math.isnan(value) or math.isinf(value) for value in values):
+            raise MeasureError(f"{path} line {number} holds nan or inf")
         for name, value in zip(header, values):
             columns[name].append(value)
-    if len(columns["time"]) < 2:
+    if len(columns[header[0]]) < 2:
         raise MeasureError(f"{path} has fewer than two points")
-    return {name: columns[name.lower()] for name in ["time"] + list(names)}
+    table = {"scale": columns[header[0]]}
+    table.update({name: columns[name.lower()] for name in names})
+    return table
+
+
+def read_wrdata(path, names):
+    # Read a transient table, keyed by time
+    table = read_table(path, names, scale="time")
+    table["time"] = table.pop("scale")
+    return table
 
 
 def crossings(time, values, level, rising=True):

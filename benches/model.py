@@ -6,9 +6,9 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, crossings, held_logic, read_figures, value_at, windows
+from measure import MeasureError, crossings, held_logic, read_figures, read_table, value_at, windows
 from model_measure import (balance, code_error, interpolate, linearity, predicted_code, read_points,
-                           read_table, switch_point)
+                           switch_point)
 import trim
 
 CLOCK_HZ = 10e6

@@ -5,40 +5,6 @@ import math
 from measure import MeasureError, crossings
 
 
-def read_table(path, names):
-    # Read an ngspice wrdata table written with wr_singlescale and wr_vecnames, any scale
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}")
-    if not lines:
-        raise MeasureError(f"{path} is empty")
-
-    header = [name.lower() for name in lines[0]]
-    missing = [name for name in names if name.lower() not in header]
-    if missing:
-        raise MeasureError(f"{path} lacks {', '.join(missing)}")
-
-    columns = {name: [] for name in header}
-    for number, row in enumerate(lines[1:], start=2):
-        if len(row) != len(header):
-            raise MeasureError(f"{path} line {number} has {len(row)} fields")
-        try:
-            values = [float(field) for field in row]
-        except ValueError:
-            raise MeasureError(f"{path} line {number} is not numeric")
-        if any(math.isnan(value) or math.isinf(value) for value in values):
-            raise MeasureError(f"{path} line {number} holds nan or inf")
-        for name, value in zip(header, values):
-            columns[name].append(value)
-    if len(columns[header[0]]) < 2:
-        raise MeasureError(f"{path} has fewer than two points")
-    table = {"scale": columns[header[0]]}
-    table.update({name: columns[name.lower()] for name in names})
-    return table
-
-
 def read_points(text, tag, width):
     # Pick "tag value value ..." lines out of a simulator log
     points = []

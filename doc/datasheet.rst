@@ -458,8 +458,9 @@ Unmet and open items
        error of the integrator, which is largest where the integrator is slowest, and from the
        replica mirror's lag at the chop reversals. The stretch row gates nothing
    * - Integrator stability while held in reset
-     - The reset state keeps 31 degrees of phase margin at tt, 17.5 at ff_hot and 1 at ff, 85 C,
-       1.6 V, so it is not yet shown stable
+     - The reset state keeps 31 degrees of phase margin at tt, 17.5 at ff_hot and 19.7 at ff,
+       85 C, 1.6 V, against 62 or more in the integrating and hold states, so it is not yet
+       shown stable with the same margin
    * - Replica output after lock
      - The replica's output floats once the integrator is off and moves vbp by about 0.1 mV for
        a few microseconds after lock

@@ -248,7 +248,7 @@ Benches lost decisions at long time steps
    because the virtual ground's settling in each phi2 was simulated several percent wrong.
 
 Loop runs over their CPU budget
-   The plan budgets 6 CPU-minutes for a trim run and 15 for a startup run at tt. Three attempts
+   The plan budgets 6 CPU-minutes for a trim run and 15 for a startup run at tt. Five attempts
    are recorded, each judged by the loop's decisions at tt against the run it would replace
    (schematic with the extracted array, `rusage all` after the transient).
 
@@ -276,6 +276,19 @@ Loop runs over their CPU budget
       the transient fallback and gave no unity-gain frequency. The same trim run at ff_hot
       with the default solver locked at code 24 with gm +1.94%, as before. KLU is therefore
       not used. That CI run took 53.3 minutes and 256 CPU-minutes.
+
+   #. Gear integration (`option method=gear` in the loop deck). A whole trim run at tt at
+      commit dae8164 took 45,176 accepted and 17,043 rejected points, 308,454 iterations and
+      1,059 s of transient against 27,481, 8,961, 194,089 and 530 s for the default
+      trapezoidal rule run beside it. It locked at code 28 with gm +3.0812% as before, but
+      the smallest packet fell to 0.85 of C x Vs from 0.97. It is not used.
+   #. Device bypass (`option bypass=1` in the loop deck), which skips the evaluation of a
+      device whose terminal voltages moved less than the tolerances. Over the first 3 us at
+      tt it cut the transient from 97 to 53 s with the same points, but it moved the slow
+      bias nodes by up to 14 mV against the default run, and a whole trim run at tt took
+      557 s, locked at code 29 instead of 28, and failed the bench's sentinel check (iout0
+      0.49 mV apart between the search and the held deck, which runs without bypass). It is
+      not used.
 
    The budget stays out of reach, and the best figures are those of the first attempt, which
    the README gives from the last CI run. Each 100 ns clock period takes about 170 time points,
@@ -371,12 +384,24 @@ Ripple bench read integration ringing
 
 Integrator reset state has little phase margin
    In reset, with Cint shorted through its 10 kOhm resistor and phi2 closed, the integrator's
-   loop has 31 degrees of phase margin at tt, 54 at ss_cold, 17.5 at ff_hot and 1 degree at ff,
-   85 C and 1.6 V (integrator_loop bench, which prints it for information, and its crossing
-   run). The first cut had the same margins. The row on stability reads the integrating and
-   hold states, which keep 62 degrees or more. The whole loop still locks at ff_hot and at that
-   crossing, but the reset state is not yet shown stable there, and it stays open in the pending
-   list.
+   loop has 31 degrees of phase margin at tt, 54 at ss_cold, 17.5 at ff_hot, 19.7 at ff, 85 C
+   and 1.6 V and 20.0 with the passives low at tt (integrator_loop bench, which prints it for
+   information, at commit dae8164 and in the crossing record, schematic). An earlier version of
+   this note gave 1 degree at ff, 85 C and 1.6 V, which no kept run shows. The row on stability
+   reads the integrating and hold states, which keep 62 degrees or more. The whole loop still
+   locks at ff_hot and at the crossings, but the reset state is not yet shown stable with the
+   margin of the other two, and it stays open in the pending list.
+
+   The resistor sets the margin. Between vout and vg it makes a pole and a zero 14 times apart
+   (Cint against Cint plus vg's 5.2 pF), and crossover at about 27 MHz falls between them. A
+   sweep of its length on a copy of commit dae8164, on the same bench at tt, ss_cold, ff_hot
+   and the four crossings (schematic, not kept), gave a worst margin of 33 degrees at about
+   23 kOhm, 46 at 47 kOhm, 54 at 93 kOhm and 58 at 187 kOhm, always at ff_hot. A larger resistor
+   cannot stay, because the phases run through reset, and the charge of the last reset packet
+   must leave Cint through it in the 80 ns from that packet's phi2 to the window's opening.
+   R x Cint is 4 ns today and 37 ns at 93 kOhm, which would leave about a tenth of the packet's
+   120 mV kick on vout as the window opens. Stopping the phases in the last reset clock would
+   give the packet 180 ns and allow about 47 kOhm. That change to the sequence is not built.
 
 Replica output floats after lock
    After lock the integrator is off and the replica's output still carries gm times the step

@@ -6,9 +6,9 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
-from measure import MeasureError
+from measure import MeasureError, read_table
 from model_measure import (balance, code_error, interpolate, linearity, predicted_code, read_points,
-                           read_table, switch_point)
+                           switch_point)
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 

@@ -93,7 +93,7 @@ under `benches/records/`:
 | Run | Target | Result |
 |---|---|---|
 | Trim loop at the corners and crossings (ss at -20 C with 1.6 and 2.0 V, ff at 85 C with 1.6 and 2.0 V, res and cap high and low against tt), with the packet charge against C x Vs | `make crossings-trim` | locks at every one, codes 17 to 43, gm +1.9 to +5.8%, packet charge 0.958 to 1.080 of C x Vs |
-| Each block's shortest bench at the same corners | `make crossings` | every row met; integrator reset state has 1 degree of margin at ff, 85 C, 1.6 V (see the design notes) |
+| Each block's shortest bench at the same corners | `make crossings` | every row met; the integrator's reset state, which no row reads, keeps 17.5 to 54 degrees of phase margin, least at ff_hot (see the design notes) |
 | Clock generator at 36 combinations of process, passives, supply and temperature | `make clockgen-corners` | phases in order at all 36, smallest gap 1.66 ns |
 | Typical trim loop at half the time step (1.25 ns) | `make half-step` | the same six decisions, code 28 and gm +3.08% as at 2.5 ns |
 | en pulsed low for 2 us during a search and after lock, tt | `make recorded-runs` | no lock before the pulse; lock 15.2 us after each return of en, code 28 both times, as trim |
@@ -167,10 +167,11 @@ at commit 0478c01, whose changes since cfcd6b4 touch only documents, took 62.9 m
 CPU-minutes, so the figure moves by a fifth from run to run on this machine.
 
 Both loop benches stay under half of their guards, but they and CI are over the plan's figures.
-Three attempts to cut them are recorded in the design notes: the races out with a longer step,
-looser time-step control and the KLU solver. The last two broke the search, so the design keeps
-the first. On a 2-core machine this CI would take about 130 to 150 minutes, over a 120-minute
-cut-off, and the three figures stand in the pending list.
+Five attempts to cut them are recorded in the design notes: the races out with a longer step,
+looser time-step control, the KLU solver, Gear integration and device bypass. Gear integration
+doubled the run time, and the other three broke the search, so the design keeps the first. On
+a 2-core machine this CI would take about 130 to 150 minutes, over a 120-minute cut-off, and the
+three figures stand in the pending list.
 
 ## Files
 
