@@ -218,6 +218,15 @@ ref_ok current check tripped low
    early run, and the start-up leg still turns fully off (5 pA at ff_hot). The model bench's
    forced-vbp sweep reads 22 to 32%, as the note on the ref_ok thresholds says.
 
+   A sense device of W = 0.8 um, tried on a copy of commit dae8164, moved the trip to 1.06 uA
+   at tt, 53% of nominal (the model bench's forced-vbp deck). At ss, -20 C and 2.0 V, however,
+   the sense node then never fell. The start-up leg stayed on and leaked 0.1 uA into vbp, and
+   ref_ok stayed low, so the search would never start (ref_startup and cal_enable benches at
+   the crossings, schematic). The three long pull-ups carry more current as the supply rises,
+   while the core current barely moves, so with this pull-up no single width trips at half of
+   nominal over the whole supply range and still releases ref_ok at 2.0 V. The design keeps
+   W = 1.4 um. A pull-up that follows a supply-independent current would be needed.
+
 Latch favoured its last decision
    The kit nand2 SR latch loaded the two StrongARM outputs differently depending on the held
    state, so the latch favoured its previous decision by more than 1 mV. Equal inverter buffers
