@@ -410,7 +410,10 @@ Integrator reset state has little phase margin
    must leave Cint through it in the 80 ns from that packet's phi2 to the window's opening.
    R x Cint is 4 ns today and 37 ns at 93 kOhm, which would leave about a tenth of the packet's
    120 mV kick on vout as the window opens. Stopping the phases in the last reset clock would
-   give the packet 180 ns and allow about 47 kOhm. That change to the sequence is not built.
+   give the packet 180 ns and allow about 47 kOhm, for a worst margin near 46 degrees with phi2
+   closed and 53 with it open (the same sweep). That change to the sequence is not built,
+   because the plan keeps the phases running through reset so that the step reaches its
+   periodic steady state before the window.
 
 Replica output floats after lock
    After lock the integrator is off and the replica's output still carries gm times the step

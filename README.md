@@ -173,6 +173,13 @@ doubled the run time, and the other three broke the search, so the design keeps 
 a 2-core machine this CI would take about 130 to 150 minutes, over a 120-minute cut-off, and the
 three figures stand in the pending list.
 
+The guards on the loop benches (`minutes` in signoff/arkose_bias.toml) are 120 minutes for the
+startup, model and other whole-loop recorded runs and 90 for trim and random_start. They were
+raised from 60 and 45 after a clean-clone CI run at commit af993cb, on a day when this machine
+ran slowly, spent 3,803 s on the specification stage alone, with startup runs of 44 to 48
+minutes and trim loops of 13 to 19 minutes of transient. A guard only stops a hung run; the run
+times themselves stay pending above.
+
 ## Files
 
 | Folder | Contents |
