@@ -164,14 +164,16 @@ the model bench's three transistor loops 24, and the planted faults, two of whic
 bench at three corners, with the remaining benches the other 75. The run before it, at commit
 847d953 with one fault fewer, took 46.2 minutes and 256 CPU-minutes, and the clean-clone CI run
 at commit 0478c01, whose changes since cfcd6b4 touch only documents, took 62.9 minutes and 299
-CPU-minutes, so the figure moves by a fifth from run to run on this machine.
+CPU-minutes, so the figure moves by a fifth from run to run on this machine. The clean-clone
+CI run at commit 195b53a, whose changes since cfcd6b4 touch only the guards below and
+documents, took 45.2 minutes and 235 CPU-minutes and gave the same figures.
 
 Both loop benches stay under half of their guards, but they and CI are over the plan's figures.
 Five attempts to cut them are recorded in the design notes: the races out with a longer step,
 looser time-step control, the KLU solver, Gear integration and device bypass. Gear integration
 doubled the run time, and the other three broke the search, so the design keeps the first. On
-a 2-core machine this CI would take about 130 to 150 minutes, over a 120-minute cut-off, and the
-three figures stand in the pending list.
+a 2-core machine this CI would take about 120 to 150 minutes, at or over a 120-minute cut-off,
+and the three figures stand in the pending list.
 
 The guards on the loop benches (`minutes` in signoff/arkose_bias.toml) are 120 minutes for the
 startup, model and other whole-loop recorded runs and 90 for trim and random_start. They were
