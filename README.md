@@ -165,8 +165,11 @@ bench at three corners, with the remaining benches the other 75. The run before 
 847d953 with one fault fewer, took 46.2 minutes and 256 CPU-minutes, and the clean-clone CI run
 at commit 0478c01, whose changes since cfcd6b4 touch only documents, took 62.9 minutes and 299
 CPU-minutes, so the figure moves by a fifth from run to run on this machine. The clean-clone
-CI run at commit 195b53a, whose changes since cfcd6b4 touch only the guards below and
-documents, took 45.2 minutes and 235 CPU-minutes and gave the same figures.
+CI run at commit 195b53a took 45.2 minutes and 235 CPU-minutes, and the one at e2bd2b9, which
+changes only this section and the pending list, 46.8 minutes and 243. Both gave the gm after
+trim of cfcd6b4 at each corner. Since cfcd6b4 those commits changed no circuit or deck. They
+raised the guards below, merged the bench scripts' two table readers into one, reworded a
+planted fault's comment, and made the plotting script name run folders portably.
 
 Both loop benches stay under half of their guards, but they and CI are over the plan's figures.
 Five attempts to cut them are recorded in the design notes: the races out with a longer step,
