@@ -13,7 +13,7 @@ Xrep vdda vss vbp ioutr vinp vinn rout swap ab_replica
 Xstep vdda vss vbp cal_en chop vtp vtn ab_step
 Xsc vdda vss vtp vtn vinp vinn vg vref p1 p1b p1s p1sb p2 p2b ab_sc_resistor
 Xint vdda vss vbp cal_en rst flip dump rout vg vout vref ab_integrator
-Xlat vdda vss cal_en strobe vout vref dec ab_latch
+Xlat vdda vss cal_en strobe vout vg dec ab_latch
 
 * Timing and search
 Xclk vdda vss clk cal_en rst_req dump_req run_req flip_req swap_req strobe_req
