@@ -12,9 +12,15 @@ all: rtl layout
 include rtl/build.mk
 include layout/build.mk
 
+# Set up the test runner in its own environment under build/
+VENV := build/venv
+$(VENV)/bin/pytest:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet pytest
+
 # Run the tests that CI runs
-test:
-	$(PYTHON) -m pytest -q tests
+test: $(VENV)/bin/pytest
+	$(VENV)/bin/python -m pytest -q tests
 
 # Run one bench at one corner, for example make bench-trim CORNER=ss_cold
 $(addprefix bench-,$(BENCHES)): bench-%: rtl layout
@@ -52,32 +58,42 @@ clean:
 # Recorded runs outside CI, each written with the commit that made it
 RECORDS := benches/records
 CROSSINGS := benches/crossings.toml
-CROSSING_CORNERS := ss_cold,ss_cold_2v0,ff_hot_1v6,ff_hot,tt_passives_high,tt_passives_low
+CROSSING_CORNERS := ss_cold,ss_cold_2v0,ff_hot_1v6,ff_hot,tt_passives_high,tt_passives_low,ff_hot_passives_high
 BLOCK_BENCHES := ref_startup dac_sweep array_headroom integrator_loop cal_enable replica_held ripple_ac headroom_trip
-RECORD_HEADER = echo "Recorded by make $@ at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"
+RECORD_HEADER = echo "Recorded by make $@ at commit $$(git rev-parse --short HEAD)"
 
-.PHONY: crossings crossings-trim recorded-runs half-step random-start
+.PHONY: crossings crossings-trim recorded-runs half-step random-start samples-corners clean-tree
+
+# Refuse to record on a tree with local changes, so that each record names the code that made it
+clean-tree:
+	@git diff --quiet HEAD || { echo "make: commit or stash local changes before recording" >&2; exit 1; }
 
 # Run each block's shortest bench at the corners and crossings
 # Leave out supply and ref_supply, which sweep vdda themselves.
-crossings: rtl layout
+crossings: rtl layout clean-tree
 	@mkdir -p $(RECORDS)
 	{ $(RECORD_HEADER); signoff sim $(CROSSINGS) $(BLOCK_BENCHES) --corner $(CROSSING_CORNERS) -j 4 --out build/crossings 2>&1; } | tee $(RECORDS)/crossings.txt
 
 # Run the whole trim loop at the corners and crossings
-crossings-trim: rtl layout
+crossings-trim: rtl layout clean-tree
 	@mkdir -p $(RECORDS)
 	{ $(RECORD_HEADER); signoff sim $(CROSSINGS) trim --corner $(CROSSING_CORNERS),tt --samples 0 -j 4 --out build/crossings_trim 2>&1; } | tee $(RECORDS)/crossings_trim.txt
 
+# Trim the ten mismatch samples at ss_cold and ff_hot
+samples-corners: rtl layout clean-tree
+	@mkdir -p $(RECORDS)
+	{ $(RECORD_HEADER); signoff sim $(CONFIG) trim --corner ss_cold,ff_hot --samples 10 -j 4 --out build/samples_corners 2>&1; } \
+	  | tee $(RECORDS)/samples_corners.txt
+
 # Pulse en during a search and after lock at tt, and ramp over 60 us at ff_hot
-recorded-runs: rtl layout
+recorded-runs: rtl layout clean-tree
 	@mkdir -p $(RECORDS)
 	{ $(RECORD_HEADER); signoff sim $(CONFIG) en_pulse --corner tt --out build/run_en_pulse 2>&1; \
 	  signoff sim $(CONFIG) ramp_slow trim --corner ff_hot --samples 0 -j 2 --out build/run_ramp_slow 2>&1; } \
 	  | tee $(RECORDS)/recorded_runs.txt
 
 # Run the typical trim loop at half its time step, to show that no decision depends on it
-half-step: rtl layout
+half-step: rtl layout clean-tree
 	@mkdir -p $(RECORDS)
 	{ $(RECORD_HEADER); TRIM_STEP_NS=1.25 signoff sim $(CONFIG) trim --corner tt --samples 0 --out build/half_step 2>&1; } \
 	  | tee $(RECORDS)/half_step.txt
@@ -85,7 +101,7 @@ half-step: rtl layout
 # Start the whole loop from seeded random SAR states at tt
 # Pass the seed to Verilator after --, since ngspice would read -G as its own option.
 RANDOM_SEEDS := 1 2
-random-start: layout
+random-start: layout clean-tree
 	@mkdir -p $(RECORDS)
 	{ $(RECORD_HEADER); for seed in $(RANDOM_SEEDS); do \
 	    rm -rf build/rtl_random && mkdir -p build/rtl_random && \

@@ -1,6 +1,7 @@
 # ARKOSE-BIAS waveform measurements
 
 import math
+import re
 
 
 class MeasureError(Exception):
@@ -242,3 +243,94 @@ def fit_tone(time, values, frequency, start, stop):
                 vector[r] -= factor * vector[column]
     solution = [vector[k] / matrix[k][k] for k in range(4)]
     return math.hypot(solution[2], solution[3]), solution[0]
+
+
+def fill_deck(text, tokens, values):
+    # Replace each @token@ and set each .param or control let value, refusing any left unfilled
+    for name, replacement in tokens.items():
+        marker = f"@{name}@"
+        if marker not in text:
+            raise MeasureError(f"the deck has no {marker}")
+        text = text.replace(marker, str(replacement))
+    left = re.findall(r"@[a-z_]+@", text)
+    if left:
+        raise MeasureError(f"the deck leaves {', '.join(sorted(set(left)))} unfilled")
+
+    # Rewrite each value where the deck sets it, once
+    lines = text.splitlines()
+    for name, value in values.items():
+        pattern = re.compile(rf"^(\.param\b.*?\b|let\s+){re.escape(name)}(\s*=\s*)\S+", re.IGNORECASE)
+        found = [k for k, line in enumerate(lines) if pattern.search(line)]
+        if len(found) != 1:
+            raise MeasureError(f"the deck sets {name} {len(found)} times, not once")
+        k = found[0]
+        lines[k] = pattern.sub(lambda match: f"{match.group(1)}{name}{match.group(2)}{value}", lines[k])
+    return "\n".join(lines) + "\n"
+
+
+def swap_and_capacitance(gm_swap_pct, cap, cap_device, swap_limit_pct, cap_limit_pct):
+    # Refuse a held gm whose swap states disagree, or a capacitance far from the device's own
+    if cap_device <= 0 or cap <= 0:
+        raise MeasureError(f"capacitance {cap:.4g} F and device {cap_device:.4g} F must be positive")
+    if abs(gm_swap_pct) > swap_limit_pct:
+        raise MeasureError(f"the two swap states differ by {gm_swap_pct:.3g}%, "
+                           f"more than {swap_limit_pct:.3g}%")
+    off_pct = 100 * (cap / cap_device - 1)
+    if abs(off_pct) > cap_limit_pct:
+        raise MeasureError(f"the held capacitance is {off_pct:+.3g}% from the device's, "
+                           f"beyond {cap_limit_pct:.3g}%")
+    return off_pct
+
+
+def read_blocks(path, names):
+    # Read a table that wrdata appended block by block, each under its own header
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    blocks = []
+    for number, fields in enumerate(lines, start=1):
+        if fields[0].lower() == "frequency":
+            if [field.lower() for field in fields[1:]] != [name.lower() for name in names]:
+                raise MeasureError(f"{path} line {number} does not list {', '.join(names)}")
+            blocks.append({"frequency": [], **{name: [] for name in names}})
+            continue
+        if not blocks or len(fields) != len(names) + 1:
+            raise MeasureError(f"{path} line {number} does not fit its header")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path} line {number} is not numeric")
+        blocks[-1]["frequency"].append(values[0])
+        for name, value in zip(names, values[1:]):
+            blocks[-1][name].append(value)
+    if not blocks:
+        raise MeasureError(f"{path} holds no block")
+    return blocks
+
+
+def unity_gain(frequency, gain_db):
+    # Frequency of the first fall through 0 dB, interpolated in log frequency, or None
+    for k in range(1, len(frequency)):
+        if gain_db[k - 1] > 0 >= gain_db[k]:
+            share = gain_db[k - 1] / (gain_db[k - 1] - gain_db[k])
+            low, high = math.log(frequency[k - 1]), math.log(frequency[k])
+            return math.exp(low + share * (high - low))
+    return None
+
+
+def common_mode_range(levels, worst_pairs, low, high, centre):
+    # Widest run of levels around the centre where every channel's figure lies in low to high
+    if len(levels) != len(worst_pairs) or not levels:
+        raise MeasureError(f"{len(levels)} levels for {len(worst_pairs)} results")
+    inside = [pair is not None and low <= pair[0] and pair[1] <= high for pair in worst_pairs]
+    nearest = min(range(len(levels)), key=lambda k: abs(levels[k] - centre))
+    if not inside[nearest]:
+        return None
+    first = last = nearest
+    while first > 0 and inside[first - 1]:
+        first -= 1
+    while last < len(levels) - 1 and inside[last + 1]:
+        last += 1
+    return levels[first], levels[last]

@@ -5,14 +5,13 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (MeasureError, code_at, crossings, first_rise, gm_error_pct, held_logic,
-                     largest_difference, largest_excursion, packet_ratios, read_figures, read_wrdata,
-                     value_at, windows)
+from measure import (MeasureError, code_at, crossings, fill_deck, first_rise, gm_error_pct, held_logic,
+                     largest_difference, largest_excursion, packet_ratios, read_blocks, read_figures,
+                     read_wrdata, swap_and_capacitance, unity_gain, value_at, windows, common_mode_range)
 
 CLOCK_HZ = 10e6
 STEP_NS = float(os.environ.get("TRIM_STEP_NS", "2.5"))
 EN_RISE_US = 0.5
-LOOP_STOP_US = 18.5
 SETTLE_AFTER_LOCK_US = 1.5
 SENTINEL_WINDOW_US = 0.2
 SENTINEL_LIMIT_MV = 0.2
@@ -25,108 +24,24 @@ DECIDED_BITS = 6
 SENTINELS = ["v(xdut.ioutr)"] + [f"v(iout{k})" for k in range(CHANNELS)]
 
 LOOP_VECTORS = ["v(lock)", "v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)", "v(trim4)", "v(trim5)",
-                "v(xdut.vout)", "v(xdut.vref)", "v(xdut.p1s)", "v(xdut.p2)", "v(xdut.rst)",
+                "v(xdut.vout)", "v(xdut.vg)", "v(xdut.vref)", "v(xdut.p1s)", "v(xdut.p2)", "v(xdut.rst)",
                 "v(xdut.dump)", "v(xdut.xsc.platea)", "v(xdut.xsc.plateb)",
                 "v(xdut.vinp)", "v(xdut.vinn)"] + SENTINELS
 
-OUTPUTS = " ".join(f"iout{k}" for k in range(CHANNELS))
-GAIN_OUTPUTS = " ".join(f"gout{k}" for k in range(CHANNELS))
+# Refuse held figures of a chip that is not the one the search trimmed
+# Allow the swap states about four sigma of the mirror's gain mismatch, and the capacitance
+# plate B's switch junctions and wiring over the device alone.
+SWAP_LIMIT_PCT = 10.0
+CAP_LIMIT_PCT = 3.0
 
-# The loop deck and the held deck list the same devices in the same order, so that a
-# mismatch sample measures the chip that its search trimmed.
-LOOP_DECK = """* ARKOSE-BIAS trim loop
-.include {header}
-.include {netlist}
-.include {logic}
-.include {root}/cells/arkose_bias.spice
-.include {root}/benches/lib/ab_channel.spice
-.include {root}/benches/lib/ab_channel_bank.spice
+# Channel unity-gain frequency, 380 kHz within 12%, over the channels' input common mode
+UGF_TARGET_KHZ = 380.0
+UGF_LIMIT_PCT = 12.0
+COMMON_MODE_V = 0.4
 
-* Settled supplies, channels on their own supply
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vdd}
-Vddch vddch 0 {vdd}
-Vcm cm 0 0.4
-
-* Raise en on the settled supply, as a chip starts
-Ven en 0 PWL(0 0 {en_rise}u 0 {en_end}u {vdd})
-
-* Bench clock through 50 ohm with 1 ns edges
-Vclk clk_src 0 PULSE(0 {vdd} 50n 1n 1n 49n 100n)
-Rclk clk_src clk 50
-
-Xdut vdda vddd 0 en clk {outputs}
-+ trim0 trim1 trim2 trim3 trim4 trim5 lock arkose_bias
-Clock lock 0 20f
-Xloads vddch 0 {outputs} cm ab_channel_bank
-
-.control
-set xtrtol=3
-save {vectors}
-tran {step}n {stop}u 0 {step}n
-rusage all
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-wrdata loop.txt {vectors}
-.endc
-.end
-"""
-
-HELD_DECK = """* ARKOSE-BIAS trim held code
-.include {header}
-.include {netlist}
-.include {logic}
-.include {root}/cells/arkose_bias.spice
-.include {root}/benches/lib/ab_channel.spice
-.include {root}/benches/lib/ab_channel_bank.spice
-
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vdd}
-Vddch vddch 0 {vdd}
-Ven en 0 {vdd}
-Vclk clk 0 0
-
-Xdut vdda vddd 0 en clk {outputs}
-+ trim0 trim1 trim2 trim3 trim4 trim5 lock arkose_bias
-Clock lock 0 20f
-Xloads vddch 0 {outputs} stim {gain_outputs} ab_channel_bank_ac
-Vstim stim 0 DC 0.4 AC 1
-
-* Drive the replica's held gates and hold its output at vref
-Vinp xdut.vinp 0 DC 0.4 AC 0.5
-Vinn xdut.vinn 0 DC 0.4 AC 0.5 180
-Vrout xdut.rout 0 {vref}
-
-* Drive the switched capacitor's own plates
-Vplatea xdut.xsc.platea 0 DC 0.4 AC 1
-Vplateb xdut.xsc.plateb 0 0.4
-
-* Hold the replica's mirror in one swap state, then in the other
-Vswap xdut.swap 0 0
-
-.control
-op
-{sentinel_lines}
-ac lin 1 1k 1k
-let gm_straight = mag(i(vrout))
-set gm_straight = "$&gm_straight"
-let cap = mag(i(vplateb)) / (2 * pi * 1k)
-echo "cap_f = $&cap"
-
-* Average gm over the two swap states, as each window of the search does
-alter vswap dc = {vdd}
-ac lin 1 1k 1k
-let gm_swapped = mag(i(vrout))
-let gm = ($gm_straight + gm_swapped) / 2
-let swap_pct = 100 * (gm_swapped - $gm_straight) / gm
-echo "gm_s = $&gm"
-echo "gm_swap_pct = $&swap_pct"
-alter vswap dc = 0
-{ugf_lines}
-.endc
-.end
-"""
+HERE = os.path.dirname(os.path.abspath(__file__))
+LOOP_DECK = os.path.join(HERE, "trim_loop.spice")
+HELD_DECK = os.path.join(HERE, "trim_held.spice")
 
 
 def environment():
@@ -179,14 +94,23 @@ def held_logic_copy(folder, root, code, locked, vdd):
     return path
 
 
+def read_deck(path):
+    # Read one of the bench's deck files
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+
+
 def loop(env, root):
-    # Run the search from a settled supply until lock
+    # Run the search from a settled supply until lock and the settling after it
     folder = env["SIGNOFF_DIR"]
-    text = LOOP_DECK.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
-                            logic=logic_copy(folder, root), root=root, vdd=env["SIGNOFF_VDD"],
-                            en_rise=EN_RISE_US, en_end=EN_RISE_US + 0.01, outputs=OUTPUTS,
-                            vectors=" ".join(LOOP_VECTORS), stop=LOOP_STOP_US, step=STEP_NS)
-    run(text, "loop", folder)
+    tokens = {"header": env["SIGNOFF_HEADER"], "netlist": env["SIGNOFF_NETLIST"],
+              "logic": logic_copy(folder, root), "root": root, "vectors": " ".join(LOOP_VECTORS)}
+    values = {"vdd": env["SIGNOFF_VDD"], "en_rise": f"{EN_RISE_US}u", "step": f"{STEP_NS}n",
+              "after_lock": f"{SETTLE_AFTER_LOCK_US + SENTINEL_WINDOW_US + 0.3:.2f}u"}
+    run(fill_deck(read_deck(LOOP_DECK), tokens, values), "loop", folder)
     return read_wrdata(os.path.join(folder, "loop.txt"), LOOP_VECTORS)
 
 
@@ -207,13 +131,18 @@ def loop_figures(wave, vdd):
     if len(spans) != DECIDED_BITS:
         raise MeasureError(f"{len(spans)} deciding windows before lock")
 
-    ratios = packet_ratios(time, wave["v(xdut.p1s)"], wave["v(xdut.p2)"],
-                           wave["v(xdut.xsc.platea)"], wave["v(xdut.xsc.plateb)"],
-                           wave["v(xdut.vinp)"], wave["v(xdut.vinn)"], half, 0.01, spans)
+    # Find the window and the packet of the smallest packet, counted from one
+    per_window = [packet_ratios(time, wave["v(xdut.p1s)"], wave["v(xdut.p2)"],
+                                wave["v(xdut.xsc.platea)"], wave["v(xdut.xsc.plateb)"],
+                                wave["v(xdut.vinp)"], wave["v(xdut.vinn)"], half, 0.01, [span])
+                  for span in spans]
+    ratios = [ratio for window in per_window for ratio in window]
+    smallest = min((ratio, w + 1, k + 1) for w, window in enumerate(per_window)
+                   for k, ratio in enumerate(window))
     excursion = largest_excursion(time, wave["v(xdut.vout)"], wave["v(xdut.vref)"], spans)
 
-    # Read each deciding window's result at its end
-    results = [value_at(time, wave["v(xdut.vout)"], end) - value_at(time, wave["v(xdut.vref)"], end)
+    # Read each deciding window's result at its end, as the latch does against vg
+    results = [value_at(time, wave["v(xdut.vout)"], end) - value_at(time, wave["v(xdut.vg)"], end)
                for start, end in spans]
 
     # Compare vout at each window's end with vout 10 ns later
@@ -235,28 +164,63 @@ def loop_figures(wave, vdd):
     sentinels = {name: sum(wave[name][k] for k in tail) / len(tail) for name in SENTINELS}
     return {"lock_us": lock * 1e6, "lock_code": code, "packet_ratio_min": min(ratios),
             "packet_ratio_max": max(ratios), "packets": len(ratios),
+            "packet_ratio_min_window": smallest[1], "packet_ratio_min_packet": smallest[2],
             "vout_excursion_mv": excursion * 1e3, "vout_after_window_mv": drift * 1e3,
             "vref_v": vref, "sentinels": sentinels, "windows_mv": [1e3 * value for value in results]}
 
 
-def held(env, root, code, locked, vref, with_ugf):
+def capacitor_size(root):
+    # Read the switched capacitor's W and L from its cell
+    path = os.path.join(root, "cells", "ab_sc_resistor.spice")
+    found = [line.split() for line in read_deck(path).splitlines() if line.startswith("XCsc ")]
+    if len(found) != 1:
+        raise MeasureError(f"{path} has {len(found)} lines XCsc, not one")
+    sizes = dict(field.split("=", 1) for field in found[0] if "=" in field)
+    if "W" not in sizes or "L" not in sizes:
+        raise MeasureError(f"{path} gives the capacitor no W and L")
+    return sizes["W"], sizes["L"]
+
+
+def common_mode_sweep(folder, log):
+    # Reduce the common-mode sweep to the range where every channel holds its unity-gain frequency
+    levels = read_figures(log, ["common_mode_v"])["common_mode_v"]
+    names = [f"vdb(gout{k})" for k in range(CHANNELS)]
+    blocks = read_blocks(os.path.join(folder, "common_mode.txt"), names)
+    if len(blocks) != len(levels):
+        raise MeasureError(f"{len(blocks)} sweeps for {len(levels)} common-mode levels")
+    pairs = []
+    for block in blocks:
+        found = [unity_gain(block["frequency"], block[name]) for name in names]
+        pairs.append(None if None in found else (min(found) / 1e3, max(found) / 1e3))
+    low = UGF_TARGET_KHZ * (1 - UGF_LIMIT_PCT / 100)
+    high = UGF_TARGET_KHZ * (1 + UGF_LIMIT_PCT / 100)
+    return levels, pairs, common_mode_range(levels, pairs, low, high, COMMON_MODE_V)
+
+
+def held(env, root, code, locked, vref):
     # Measure gm, C, the sentinel nodes and every channel's unity-gain frequency at a held code
     folder = env["SIGNOFF_DIR"]
-    sentinel_lines = "\n".join(f"let sentinel_{k} = {name}\necho \"sentinel_{k} = $&sentinel_{k}\""
-                               for k, name in enumerate(SENTINELS))
-    ugf_lines = ""
-    if with_ugf:
-        ugf_lines = "ac dec 40 10k 100meg\n" + "\n".join(
-            f"meas ac ugf{k} when vdb(gout{k})=0 fall=1\nlet ugf{k}_khz = ugf{k} / 1k\n"
-            f"echo \"ugf_khz = $&ugf{k}_khz\"" for k in range(CHANNELS))
-    text = HELD_DECK.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=root,
-                            logic=held_logic_copy(folder, root, code, locked, env["SIGNOFF_VDD"]),
-                            vdd=env["SIGNOFF_VDD"], outputs=OUTPUTS, gain_outputs=GAIN_OUTPUTS,
-                            vref=f"{vref:.4f}", sentinel_lines=sentinel_lines, ugf_lines=ugf_lines)
-    log = run(text, f"held_{code}", folder)
-    names = ["gm_s", "gm_swap_pct", "cap_f"] + [f"sentinel_{k}" for k in range(len(SENTINELS))]
-    figures = read_figures(log, names + (["ugf_khz"] if with_ugf else []))
+    width, length = capacitor_size(root)
+    tokens = {"header": env["SIGNOFF_HEADER"], "netlist": env["SIGNOFF_NETLIST"], "root": root,
+              "logic": held_logic_copy(folder, root, code, locked, env["SIGNOFF_VDD"]),
+              "cap_w": width, "cap_l": length}
+    values = {"vdd": env["SIGNOFF_VDD"], "supply": env["SIGNOFF_VDD"], "vref": f"{vref:.4f}",
+              "cm": f"{COMMON_MODE_V}",
+              "sweep_common_mode": "1" if locked else "0"}
+
+    # Start the appended common-mode table afresh
+    table = os.path.join(folder, "common_mode.txt")
+    if os.path.exists(table):
+        os.remove(table)
+    log = run(fill_deck(read_deck(HELD_DECK), tokens, values), f"held_{code}", folder)
+    names = ["gm_s", "gm_swap_pct", "cap_f", "cap_device_f", "ugf_khz"]
+    figures = read_figures(log, names + [f"sentinel_{k}" for k in range(len(SENTINELS))])
     figures["sentinels"] = {name: figures[f"sentinel_{k}"][0] for k, name in enumerate(SENTINELS)}
+    figures["cap_off_pct"] = swap_and_capacitance(figures["gm_swap_pct"][0], figures["cap_f"][0],
+                                                  figures["cap_device_f"][0], SWAP_LIMIT_PCT,
+                                                  CAP_LIMIT_PCT)
+    if locked:
+        figures["common_mode"] = common_mode_sweep(folder, log)
     return figures
 
 
@@ -277,13 +241,14 @@ def main():
     figures = loop_figures(loop(env, root), vdd)
     code = figures["lock_code"]
     print(f"trim: locked at code {code}, measuring the held code on the same chip", flush=True)
-    locked = held(env, root, code, True, figures["vref_v"], True)
+    locked = held(env, root, code, True, figures["vref_v"])
     check_sentinels(figures["sentinels"], locked["sentinels"], "the locked code")
     print("trim: measuring code 32 with the half unit off", flush=True)
-    middle = held(env, root, 32, False, figures["vref_v"], False)
+    middle = held(env, root, 32, False, figures["vref_v"])
 
     capacitance = locked["cap_f"][0]
-    for name in ["lock_us", "lock_code", "packet_ratio_min", "packet_ratio_max",
+    for name in ["lock_us", "lock_code", "packet_ratio_min", "packet_ratio_min_window",
+                 "packet_ratio_min_packet", "packet_ratio_max",
                  "vout_excursion_mv", "vout_after_window_mv", "vref_v"]:
         print(f"{name} = {figures[name]:.6g}")
     for value in figures["windows_mv"]:
@@ -292,6 +257,7 @@ def main():
     print(f"gm_us = {locked['gm_s'][0] * 1e6:.6g}")
     print(f"gm_error_pct = {gm_error_pct(locked['gm_s'][0], CLOCK_HZ, capacitance):.4f}")
     print(f"gm_swap_pct = {locked['gm_swap_pct'][0]:.4f}")
+    print(f"cap_off_pct = {locked['cap_off_pct']:.4f}")
     print(f"gm_untrimmed_pct = {gm_error_pct(middle['gm_s'][0], CLOCK_HZ, middle['cap_f'][0]):.4f}")
     ugf = locked["ugf_khz"]
     if len(ugf) != CHANNELS:
@@ -299,6 +265,18 @@ def main():
     for value in ugf:
         print(f"ugf_khz = {value:.6g}")
     print(f"ugf_spread_pct = {100 * (max(ugf) - min(ugf)) / (sum(ugf) / len(ugf)):.4g}")
+
+    # Report the common-mode sweep at the held code
+    levels, pairs, span = locked["common_mode"]
+    for level, pair in zip(levels, pairs):
+        reading = "no crossing" if pair is None else f"{pair[0]:.1f} to {pair[1]:.1f} kHz"
+        print(f"trim: input common mode {level:.2f} V, channels {reading}")
+    if span is None:
+        print(f"trim: no input common mode around {COMMON_MODE_V} V holds every channel within "
+              f"{UGF_LIMIT_PCT:g}% of {UGF_TARGET_KHZ:g} kHz")
+    else:
+        print(f"ugf_common_mode_low_v = {span[0]:.3f}")
+        print(f"ugf_common_mode_high_v = {span[1]:.3f}")
     return 0
 
 

@@ -7,9 +7,10 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
-from measure import (MeasureError, code_at, crossings, first_rise, fit_tone, gm_error_pct, held_logic,
-                     largest_difference, largest_excursion, packet_ratios, read_figures, read_wrdata,
-                     value_at, windows)
+from measure import (MeasureError, code_at, common_mode_range, crossings, fill_deck, first_rise, fit_tone,
+                     gm_error_pct, held_logic, largest_difference, largest_excursion, packet_ratios,
+                     read_blocks, read_figures, read_wrdata, swap_and_capacitance, unity_gain, value_at,
+                     windows)
 import ripple_fit
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
@@ -271,3 +272,89 @@ def test_largest_difference_in_either_order():
         largest_difference(search, {"v(vbp)": 0.6710})
     with pytest.raises(MeasureError):
         largest_difference({}, {})
+
+
+DECK = """* deck
+.include @header@
+.param vdd=1.8 en_rise=0.5u
+Vdd vdda 0 {vdd}
+.control
+let step = 2.5n
+let ending = now + step
+save @vectors@
+.endc
+"""
+
+
+def test_fill_deck_replaces_tokens_and_values():
+    print("filling a deck with two tokens and three values")
+    text = fill_deck(DECK, {"header": "/corner/header.spice", "vectors": "v(a) v(b)"},
+                     {"vdd": "1.6", "en_rise": "0.7u", "step": "1.25n"})
+    assert ".include /corner/header.spice" in text
+    assert ".param vdd=1.6 en_rise=0.7u" in text
+    assert "let step = 1.25n" in text
+    assert "let ending = now + step" in text
+    assert "save v(a) v(b)" in text
+    assert "Vdd vdda 0 {vdd}" in text
+
+
+def test_fill_deck_refuses_missing_and_unfilled():
+    print("refusing a missing token, an unfilled token and a missing value")
+    with pytest.raises(MeasureError):
+        fill_deck(DECK, {"header": "h", "vectors": "v", "netlist": "n"}, {})
+    with pytest.raises(MeasureError):
+        fill_deck(DECK, {"header": "h"}, {})
+    with pytest.raises(MeasureError):
+        fill_deck(DECK, {"header": "h", "vectors": "v"}, {"temperature": "27"})
+    with pytest.raises(MeasureError):
+        fill_deck(DECK + ".param vdd=2.0\n", {"header": "h", "vectors": "v"}, {"vdd": "1.6"})
+
+
+def test_swap_and_capacitance_refuse_a_wrong_chip():
+    print("accepting a sane held chip and refusing swap states or a capacitance far apart")
+    assert swap_and_capacitance(2.0, 1.212e-12, 1.2e-12, 10.0, 3.0) == pytest.approx(1.0)
+    assert swap_and_capacitance(-2.0, 1.188e-12, 1.2e-12, 10.0, 3.0) == pytest.approx(-1.0)
+    for swap in [191.0, -12.0]:
+        with pytest.raises(MeasureError):
+            swap_and_capacitance(swap, 1.2e-12, 1.2e-12, 10.0, 3.0)
+    for cap in [1.26e-12, 1.14e-12, 2.4e-12, 0.6e-12]:
+        with pytest.raises(MeasureError):
+            swap_and_capacitance(0.0, cap, 1.2e-12, 10.0, 3.0)
+    with pytest.raises(MeasureError):
+        swap_and_capacitance(0.0, 1.2e-12, 0.0, 10.0, 3.0)
+
+
+def test_unity_gain_of_a_single_pole():
+    print("reading the 0 dB crossing of a 380 kHz integrator")
+    frequency = [1e4 * 10 ** (k / 40) for k in range(121)]
+    gain = [20 * math.log10(380e3 / f) for f in frequency]
+    assert unity_gain(frequency, gain) == pytest.approx(380e3, rel=1e-3)
+    assert unity_gain(frequency, [-1.0] * len(frequency)) is None
+    assert unity_gain(frequency, [20 * math.log10(190e3 / f) for f in frequency]) == pytest.approx(190e3, rel=1e-3)
+
+
+def test_common_mode_range_around_the_centre():
+    print("finding the run of levels where every channel holds its limits")
+    levels = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7]
+    pairs = [(300, 320), (340, 360), (370, 400), (375, 400), (380, 420), (390, 430), None]
+    assert common_mode_range(levels, pairs, 334.4, 425.6, 0.4) == (0.2, 0.5)
+    assert common_mode_range(levels[::-1], pairs[::-1], 334.4, 425.6, 0.4) == (0.5, 0.2)
+    assert common_mode_range(levels, [(300, 320)] * 7, 334.4, 425.6, 0.4) is None
+    with pytest.raises(MeasureError):
+        common_mode_range(levels, pairs[:3], 334.4, 425.6, 0.4)
+
+
+def test_read_blocks_of_an_appended_table(tmp_path):
+    print("reading two appended blocks and refusing garbled ones")
+    path = tmp_path / "table.txt"
+    path.write_text(" frequency vdb(a) vdb(b)\n 1e3 2 3\n 2e3 1 2\n"
+                    " frequency vdb(a) vdb(b)\n 1e3 4 5\n")
+    blocks = read_blocks(str(path), ["vdb(a)", "vdb(b)"])
+    assert len(blocks) == 2
+    assert blocks[0]["vdb(b)"] == [3.0, 2.0] and blocks[1]["vdb(a)"] == [4.0]
+    for text in [" frequency vdb(a)\n 1e3 2\n", " 1e3 2 3\n", " frequency vdb(a) vdb(b)\n 1e3 x 3\n", ""]:
+        path.write_text(text)
+        with pytest.raises(MeasureError):
+            read_blocks(str(path), ["vdb(a)", "vdb(b)"])
+    with pytest.raises(MeasureError):
+        read_blocks(str(tmp_path / "missing.txt"), ["vdb(a)"])
