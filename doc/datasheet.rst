@@ -105,7 +105,7 @@ Operation
 Raise en with vdda up, or tie it to vdda. The reference starts by itself, and its ref_ok signal
 releases the SAR once the core current passes the trip of its current check and vdda less a copy
 of the channel's tail-bias diode leaves enough headroom for the outputs. The current check trips
-at 22 to 32% of the core's nominal current, where the plan asks for half, as the last section
+at 21 to 32% of each corner's core current, where the plan asks for half, as the last section
 says. The SAR then waits three bit periods of 1.6 us for the calibration blocks to settle and
 decides one bit in each following period. Each decision integrates the difference between the replica's current and the switched
 capacitor's current over 12 clock periods, with the step chopped so that offsets cancel. After
@@ -465,7 +465,7 @@ Unmet and open items
      - The replica's output floats once the integrator is off and moves vbp by about 0.1 mV for
        a few microseconds after lock
    * - Trip of ref_ok's current check
-     - The check trips at 22 to 32% of the core's nominal current with vbp forced, where the plan
+     - The check trips at 21 to 32% of each corner's core current with vbp forced, where the plan
        asks for half. The SAR could then begin its settling wait while the core current is still
        rising. The startup bench's six ramps at the three corners lock within 1 code of the
        trim bench's codes

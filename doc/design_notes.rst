@@ -19,9 +19,10 @@ Tail-bias diode
 ref_ok thresholds
    The core-current check of ref_ok is taken from the start-up sense node. An early run that
    scaled the core current put its trip at 42 to 55% of nominal at the three corners, but that
-   run was not kept. The model bench, which forces vbp from the bench, puts it at 0.57 uA of the
-   core's 2 uA at tt, 0.34 uA at ss_cold and 0.84 uA at ff_hot, 22 to 32% of nominal against
-   the plan's half, and this stays open in the pending list. The headroom check compares a W = 20 um,
+   run was not kept. The model bench, which forces vbp from the bench, puts it at 0.57 uA at tt,
+   0.34 uA at ss_cold and 0.84 uA at ff_hot. Against each corner's own core current (2.02, 1.60
+   and 2.63 uA, ref_startup bench) that is 21 to 32%, against the plan's half, and this stays
+   open in the pending list. The headroom check compares a W = 20 um,
    L = 4 um copy of the channel's tail-bias diode at 0.3 uA with the threshold of an lvt NMOS, so
    ref_ok rises where a channel diode at 2.4 uA leaves 0.46 V at ss_cold, 0.42 V at tt and
    0.38 V at ff_hot rather than a flat 0.45 V (headroom_trip bench, slow ramps). The array's own
@@ -216,7 +217,7 @@ ref_ok current check tripped low
    The current check first tripped at 15 to 30% of nominal because the start-up sense device was
    too strong against its pull-up. Narrowed to W = 1.4 um it tripped at 42 to 55% in the same
    early run, and the start-up leg still turns fully off (5 pA at ff_hot). The model bench's
-   forced-vbp sweep reads 22 to 32%, as the note on the ref_ok thresholds says.
+   forced-vbp sweep reads 21 to 32%, as the note on the ref_ok thresholds says.
 
    A sense device of W = 0.8 um, tried on a copy of commit dae8164, moved the trip to 1.06 uA
    at tt, 53% of nominal (the model bench's forced-vbp deck). At ss, -20 C and 2.0 V, however,
