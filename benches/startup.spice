@@ -33,23 +33,7 @@ set xtrtol=3
 save v(vdda) v(lock) i(vdda) i(v.xloads.vm0) i(v.xloads.vm1) i(v.xloads.vm2) i(v.xloads.vm3)
 + i(v.xloads.vm4) i(v.xloads.vm5) i(v.xloads.vm6) i(v.xloads.vm7)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-
-* End 3.2 us after the second lock, since the readings need 2 us after lock plus 1 us
-stop when time > 55u
 tran 2.5n 84u 0 2.5n uic
-let now = time[length(time) - 1]
-if now < 84u
-  delete all
-  stop when v(lock) > 0.9
-  resume
-end
-let now = time[length(time) - 1]
-if now < 84u
-  let ending = now + 3.2u
-  delete all
-  stop when time > $&ending
-  resume
-end
 rusage all
 
 * Lock time from each ramp's start (0 and 52 us)
