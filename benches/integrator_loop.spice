@@ -6,7 +6,7 @@ Vdd vdda 0 {vdd}
 Ibias vbp 0 2u
 XMbias vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Integrating state, phase 2 closed, reset open
+* Integrating state to start, phase 2 closed, reset open
 Venable cal_en 0 {vdd}
 * Reset follows rstselect, 1 closed and 0 open
 Vrstselect rstselect 0 0
@@ -28,11 +28,12 @@ Vtaps vtap 0 0.4
 Itail ioutr 0 2.4u
 Xrep vdda 0 vbp ioutr vtap vtap rout 0 ab_replica
 
-* Latch input
-Clatch vout 0 10f
+* Latch on vout and vg, its preamplifier running and strobe low
+Xlat vdda 0 cal_en 0 vout vg dec ab_latch
+Cdec dec 0 5f
 
 Xint vdda 0 vbp cal_en rst flip dump rout vg vout vref ab_integrator
-Xsc vdda 0 vtap vtap vtap vtap vg vref p1 p1b p1s p1sb p2 p2b ab_sc_resistor
+Xsc vdda 0 vtap vtap vtap vtap vg vref p1 p1b p1s p1sb p2 p2b rst ab_sc_resistor
 
 * Open Cint's switches and rebuild its path outside
 * Force the flip switches' gate nets of the cell, tie plate X to vg and break the loop between vout and plate Y.
@@ -52,15 +53,36 @@ Ldc vout vg 1G
 
 .control
 define wrap180(p) p - 360*floor((p + 180)/360)
-let pm_list = vector(2)
 
-* Measure both states, phase 2 closed then open
-foreach p2state 1 0
-  alter vp2select dc=$p2state
-  if $p2state = 1
-    echo "running the integrating state, phase 2 closed"
-  else
+* Measure every state of the loop under pm_deg
+* Phase 1 leaves vg as hold does, so the states are phase 2 closed and open, each with
+* reset open and held. With reset held, the cell steers phase 2's plate A to vref.
+let phase2_list = vector(4)
+let reset_list = vector(4)
+let phase2_list[0] = 1
+let phase2_list[1] = 0
+let phase2_list[2] = 1
+let phase2_list[3] = 0
+let reset_list[0] = 0
+let reset_list[1] = 0
+let reset_list[2] = 1
+let reset_list[3] = 1
+foreach state 0 1 2 3
+  let phase2_now = phase2_list[$state]
+  let reset_now = reset_list[$state]
+  alter vp2select dc=$&phase2_now
+  alter vrstselect dc=$&reset_now
+  if $state = 0
+    echo "running the integrating state, phase 2 closed onto vg"
+  end
+  if $state = 1
     echo "running the hold state, phase 2 open"
+  end
+  if $state = 2
+    echo "running the reset state, phase 2 closed onto vref"
+  end
+  if $state = 3
+    echo "running the reset state, phase 2 open"
   end
 
   * Inject a voltage
@@ -91,27 +113,5 @@ foreach p2state 1 0
   echo "ugf_mhz = $&ugf_mhz"
   echo "loop_gain_1khz_db = $&gain_1khz"
 end
-
-* Check the reset state, phase 2 closed, for information only
-echo "running the reset state, phase 2 closed"
-alter vp2select dc=1
-alter vrstselect dc=1
-alter vz acmag=1
-alter iz acmag=0
-ac dec 40 1k 3G
-let tv = -v(vout)/v(xint.platey)
-set vplot = $curplot
-alter vz acmag=0
-alter iz acmag=1
-ac dec 40 1k 3G
-let ti = (1 + i(vz))/(-i(vz))
-let tvv = {$vplot}.tv
-let loop = (tvv*ti - 1)/(tvv + ti + 2)
-let loopdb = db(loop)
-let loopph = 180/PI*cph(loop)
-meas ac ugf_reset when loopdb=0 fall=1
-meas ac phase_reset find loopph at=ugf_reset
-let pm_reset = wrap180(180 + phase_reset)
-echo "pm_reset_deg = $&pm_reset"
 .endc
 .end
