@@ -27,17 +27,20 @@ XMnbiasref nbias vbpi vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 
 XMnbiasdiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMnbiasoff nbias cal_enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* First stage tail, 10 uA
-XMtail tail vbpi vdda vdda sky130_fd_pr__pfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* First stage tail, 40 uA
+* Spend the current on gm1, since gm1 / Cc sets how far vg lags the replica's current.
+XMtail tail vbpi vdda vdda sky130_fd_pr__pfet_01v8 W=160 L=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
-* First stage pair in weak inversion, vg inverting
-* W x L of 80 um2 keeps the pair's offset near 1.7 mV sigma, which adds straight to the latch's.
-XMin_vg mirror vg tail tail sky130_fd_pr__pfet_01v8_lvt W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XMin_ref stage1 vref tail tail sky130_fd_pr__pfet_01v8_lvt W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* First stage pair near weak inversion, vg inverting
+* W = 120 at 20 uA a side gives about 300 uS. A wider pair loads the second stage's gate with
+* its drain and costs more phase than it gains in gm.
+XMin_vg mirror vg tail tail sky130_fd_pr__pfet_01v8_lvt W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XMin_ref stage1 vref tail tail sky130_fd_pr__pfet_01v8_lvt W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
-* First stage mirror load, short so that the gate of the second stage stays small
-XMmirror mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMmirrorout stage1 mirror vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* First stage mirror load, at the second stage's 5 uA/um
+* Keep it short, so that the gate of the second stage stays small.
+XMmirror mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMmirrorout stage1 mirror vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Second stage, 70 uA, fourteen mirror units
 XMstage2 vout stage1 vss vss sky130_fd_pr__nfet_01v8_lvt W=14 L=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
@@ -48,10 +51,12 @@ XMloaddiode vpload vpload vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as
 XMloadoff vpload cal_en vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMload vout vpload vdda vdda sky130_fd_pr__pfet_01v8 W=70 L=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
 
-* Miller compensation, 16 fF with a 135 kOhm zero resistor
-* Keep Cc small, so that the OTA's unity-gain frequency stays above 500 MHz. The virtual ground lags the replica's ramp by gm x Cc / (gm1 x Cint) of the step, under 1% here, and that lag is a gain error of every packet that the chop does not cancel.
+* Miller compensation, 16 fF with a 160 kOhm zero resistor
+* Keep the OTA's unity-gain frequency at 0.9 to 1.1 GHz. The virtual ground lags the replica's
+* current by f C / (2 pi fu Cint) of the step, a gain error of every packet that the chop
+* does not cancel. 200 kOhm put the zero too low at ss_cold and lost 8 degrees in hold.
 XCc vout ccmid sky130_fd_pr__cap_mim_m3_1 W=2.83 L=2.83
-XRz ccmid stage1 vss sky130_fd_pr__res_high_po W=0.35 L=135
+XRz ccmid stage1 vss sky130_fd_pr__res_high_po W=0.35 L=160
 
 * Reference level, vref = 2 uA x 325 kOhm, follower and diode at the same current density
 XMvrefbias vrgate vbpi vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -80,9 +85,13 @@ Xdelayc2 crossed_d1 vss vss vdda vdda crossed_d2 sky130_fd_sc_hd__inv_1
 Xdelayc3 crossed_d2 vss vss vdda vdda crossed_d3 sky130_fd_sc_hd__inv_1
 Xdelayc4 crossed_d3 vss vss vdda vdda crossed_late sky130_fd_sc_hd__inv_1
 
-* Virtual ground load, 4 pF
-* Load vg on purpose. It cuts the feedback factor in hold, when the switched capacitor is away, close to that of phase 2, so that one compensation serves both states at this unity-gain frequency.
-XCvg vg vss sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7
+* Virtual ground load, 16 pF to vref
+* Load vg on purpose. The feedback factor Cint / (Cint + Cvg) holds the loop's crossover near
+* 35 MHz, below the second stage's pole, while the OTA's own unity-gain frequency stays high
+* for the lag. It costs area and no signal, where a larger Cint would cut the signal per 1%.
+* Return it to vref, not to ground, so that vref's kick from plate B's packets and its drift
+* after cal_en move vg with it. Against ground, vout had to move 40 times as far as vref did.
+XCvg vref vg sky130_fd_pr__cap_mim_m3_1 W=90 L=90
 
 * Cint, 0.4 pF between plates X and Y
 XCint platex platey sky130_fd_pr__cap_mim_m3_1 W=14 L=14
@@ -100,14 +109,25 @@ XMcxp platex crossed_d1 vout vdda sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74
 XMcyn platey crossed vg vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMcyp platey crossed_d1 vg vdda sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* Reset through 10 kOhm
-* Discharge Cint through a resistor rather than a bare switch. A short would put the OTA in unity gain with the 5 pF on vg at its output, where the two-stage loop oscillates. The resistor keeps Cint in the loop near crossover and clears the last reset packet to 0.1% before the window opens.
+* Reset through 100 kOhm
+* Discharge Cint through a resistor rather than a bare switch. A short would put the OTA in
+* unity gain with vg's load at its output, where the two-stage loop oscillates. R x Cint of
+* 40 ns puts the resistor's doublet in the feedback factor a decade below crossover, and
+* still empties Cint to under 0.1% in the 300 ns of reset. The switched capacitor sends its
+* phase 2 to vref while rst is high, so no packet lands on vg in reset.
 XMrstn platex rst rstmid vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrstp platex rstb rstmid vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRrst rstmid platey vss sky130_fd_pr__res_high_po W=0.35 L=10.7
+XRrst rstmid platey vss sky130_fd_pr__res_high_po W=0.35 L=107
+
+* Bypass the reset resistor beyond a threshold
+* Diodes across the resistor empty a clipped Cint and pull a railed vg back within tens of ns.
+* R x 16 pF on vg alone would take 1.6 us, longer than reset. Near balance both are off.
+XMclampn rstmid rstmid platey vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMclampp platey platey rstmid vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Replica output steering, to the dump in reset as well
-* Dump the replica's current during reset too. Through the reset resistor it would leave gm x Vs x R on Cint at the window's start, a signal-dependent error near 0.7%.
+* Dump the replica's current during reset too. Through the reset resistor it would leave
+* its current times R on Cint at the window's start, a signal-dependent error.
 Xnorsteer rst dump vss vss vdda vdda tovg sky130_fd_sc_hd__nor2_1
 Xinvsteer tovg vss vss vdda vdda todump sky130_fd_sc_hd__inv_1
 XMtovgn rout tovg vg vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
