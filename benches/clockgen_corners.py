@@ -110,7 +110,7 @@ def one(root, deck, combination):
     result = simulate(root, deck, work, combination)
     for line in result.stdout.splitlines():
         parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip().endswith(("_ns", "_v", "_ok", "errors", "above")):
+        if len(parts) == 2 and parts[0].strip().endswith(("_ns", "_v", "_mv", "_fc", "_ok", "errors", "above")):
             print(line.strip())
     return result.returncode
 

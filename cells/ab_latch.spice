@@ -1,6 +1,6 @@
 * ARKOSE-BIAS decision latch
 
-.subckt ab_latch vdda vss cal_en strobe vout vref dec
+.subckt ab_latch vdda vss cal_en strobe vout vg dec
 
 * Buffer the latch outputs with equal loads, independent of the held state
 Xbuffer_a out_a vss vss vdda vdda set sky130_fd_sc_hd__inv_1
@@ -21,10 +21,10 @@ XMdisable bias_n cal_en_bar vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1
 XMpre_tail pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Size the preamplifier pair for offset, 24 um2 of lvt for 1.6 mV sigma.
-* The preamplifier shields vout and vref from the latch's kickback, which would
-* otherwise land unequally on the two inputs because vout is far less decoupled than vref.
+* The preamplifier shields vout and vg from the latch's kickback, which would otherwise
+* land on the summing node and stay on Cint.
 XMpre_a pre_drain_a vout pre_tail vss sky130_fd_pr__nfet_01v8_lvt W=20 L=1.2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMpre_b pre_drain_b vref pre_tail vss sky130_fd_pr__nfet_01v8_lvt W=20 L=1.2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMpre_b pre_drain_b vg pre_tail vss sky130_fd_pr__nfet_01v8_lvt W=20 L=1.2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Cascode the pair against Miller kickback
 XMcas_a pre_out_n vdda pre_drain_a vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -59,7 +59,7 @@ Xhold_clear set dec vss vss vdda vdda dec_bar sky130_fd_sc_hd__nor2_1
 
 * Add estimated wire loads
 Cw_vout vout vss 2f
-Cw_vref vref vss 2f
+Cw_vg vg vss 2f
 Cw_bias_n bias_n vss 1f
 Cw_pre_out_p pre_out_p vss 2f
 Cw_pre_out_n pre_out_n vss 2f
