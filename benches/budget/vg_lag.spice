@@ -64,7 +64,7 @@ let replica_signed = i(vreplica) * sense
 
 * Read the 12 packets of the second and third windows
 * Take the step at the end of phase 1s, and vg - vref 1 ns before phase 2 falls through
-* half of vdda, ahead of the switch's own injection.
+* half of vdda, ahead of the switch's own injection. Count a packet only once both are read.
 let lag_sum = 0
 let step_sum = 0
 let packets = 0
@@ -77,11 +77,12 @@ foreach window 1 2
     meas tran hold_end when v(p1s)=$&half fall=1 from=$&start to=$&stop
     meas tran packet_end when v(p2)=$&half fall=1 from=$&late to=$&after
     let before = packet_end - 1e-9
+    unlet step_now lag_now
     meas tran step_now find step at=hold_end
     meas tran lag_now find lag_signed at=before
     let lag_sum = lag_sum + lag_now
     let step_sum = step_sum + abs(step_now)
-    let packets = packets + 1
+    let packets = packets + 1 + 0 * lag_now * step_now
   end
 end
 
@@ -107,6 +108,12 @@ echo "packets = $&packets"
 echo "lag_uv = $&lag_uv"
 echo "step_mv = $&step_mv"
 echo "packet_over_replica = $&packet_over_replica"
-echo "vg_lag_pct = $&vg_lag_pct"
+
+* Print the figure only when every packet was read
+if packets = 24
+  echo "vg_lag_pct = $&vg_lag_pct"
+else
+  echo "vg_lag: read $&packets of 24 packets, no figure"
+end
 .endc
 .end
