@@ -120,7 +120,7 @@ XMrstp platex rstb rstmid vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as
 XRrst rstmid platey vss sky130_fd_pr__res_high_po W=0.35 L=107
 
 * Bypass the reset resistor beyond a threshold
-* Diodes across the resistor empty a clipped Cint and pull a railed vg back within tens of ns.
+* Diodes across the resistor empty a clipped Cint and pull a railed vg back within a reset.
 * R x 16 pF on vg alone would take 1.6 us, longer than reset. Near balance both are off.
 XMclampn rstmid rstmid platey vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMclampp platey platey rstmid vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
