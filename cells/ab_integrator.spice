@@ -112,7 +112,7 @@ XMcyp platey crossed_d1 vg vdda sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 a
 * Reset through 100 kOhm
 * Discharge Cint through a resistor rather than a bare switch. A short would put the OTA in
 * unity gain with vg's load at its output, where the two-stage loop oscillates. R x Cint of
-* 40 ns puts the resistor's doublet in the feedback factor a decade below crossover, and
+* 40 ns puts the resistor's doublet in the feedback factor about a decade below crossover, and
 * still empties Cint to under 0.1% in the 300 ns of reset. The switched capacitor sends its
 * phase 2 to vref while rst is high, so no packet lands on vg in reset.
 XMrstn platex rst rstmid vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -122,6 +122,7 @@ XRrst rstmid platey vss sky130_fd_pr__res_high_po W=0.35 L=107
 * Bypass the reset resistor beyond a threshold
 * Diodes across the resistor empty a clipped Cint and pull a railed vg back within a reset.
 * R x 16 pF on vg alone would take 1.6 us, longer than reset. Near balance both are off.
+* Minimum length, so that the diodes pass the most current for their capacitance on Cint.
 XMclampn rstmid rstmid platey vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMclampp platey platey rstmid vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
