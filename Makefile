@@ -130,3 +130,14 @@ bench-model: rtl layout
 # Run the logic bench around the model
 bench-logic:
 	signoff sim $(CONFIG) logic
+
+# Run the gm budget decks at tt and ss_cold
+BUDGET := benches/budget.toml
+BUDGET_BENCHES := mirror_lag compression plate_parasitic
+BUDGET_CORNERS := tt,ss_cold
+
+.PHONY: budget
+budget: rtl layout
+	@mkdir -p $(RECORDS)
+	{ $(RECORD_HEADER); signoff sim $(BUDGET) $(BUDGET_BENCHES) --corner $(BUDGET_CORNERS) -j 2 --out build/budget 2>&1; } \
+	  | tee $(RECORDS)/budget.txt
