@@ -13,9 +13,25 @@ XMinp fold vinp tail tail sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd
 XMinn mirror vinn tail tail sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Mirror load, the channel's devices
-* Tie both gates to the diode side's drain, so that the swap moves drains only.
-XMmirror_a drain_a mirror vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMmirror_b drain_b mirror vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Drive both gates from the buffer, so that the swap moves drains only.
+XMmirror_a drain_a gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMmirror_b drain_b gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Gate buffer, a PMOS pair in unity gain from the diode side's drain to the gates
+* Keep the diode side's drain at the gates' level, as in the channel's diode. The pair's offset only moves that drain by a few mV and carries no current into it, so the swap still cancels the mirror's gain error and offset.
+* Two copies of the sink bias's source, about 2.4 uA, within the vdda budget
+XMbuf_tail buf_tail vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W=20 L=1 for gm/Id near 18 at 1.2 uA a side
+XMbuf_in buf_diode mirror buf_tail buf_tail sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMbuf_feedback gate gate buf_tail buf_tail sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Keep the load small, so that its own pole sits well above the loop's
+XMbuf_diode buf_diode buf_diode vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMbuf_out gate buf_diode vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Damp the buffer's loop, 30 kOhm and 0.3 pF from the diode side's drain to the gates
+* Block DC with the capacitor. A bare resistor loads the buffer's finite gain and moved the replica's gm by up to -0.7%.
+XRdamp mirror damp vss sky130_fd_pr__res_high_po W=0.35 L=29
+XCdamp damp gate sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 
 * Swap complement
 Xinv_swap swap vss vss vdda vdda swap_b sky130_fd_sc_hd__inv_1
@@ -52,6 +68,10 @@ XChold vinp vinn sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
 Cw_ioutr ioutr vss 5f
 Cw_tail tail vss 3f
 Cw_mirror mirror vss 3f
+Cw_gate gate vss 3f
+Cw_buf_tail buf_tail vss 2f
+Cw_buf_diode buf_diode vss 1f
+Cw_damp damp vss 2f
 Cw_drain_a drain_a vss 2f
 Cw_drain_b drain_b vss 2f
 Cw_fold fold vss 3f

@@ -79,7 +79,7 @@ echo "gm_match_pct = $&gm_match"
 alter vswap dc = 0
 
 * Run the window, clocks 3 to 14 from 350 ns
-save i(vrout) v(xrep.mirror) v(xrep.fold)
+save i(vrout) v(xrep.mirror) v(xrep.fold) v(xrep.gate)
 tran 0.05n 1600n 0 0.1n
 
 * Settled current near the end of each segment
@@ -115,6 +115,23 @@ let delay_down_ns = reversal_down * 1e9
 let delay_up_ns = reversal_up * 1e9
 echo "lag_delay_ns = $&delay_down_ns"
 echo "lag_delay_ns = $&delay_up_ns"
+
+* Read the overshoot of each chop reversal, against the step between the settled currents
+meas tran peak_up max i(vrout) from=650n to=750n
+meas tran peak_down min i(vrout) from=1250n to=1350n
+let overshoot_up = 100 * (peak_up - settled_2) / (settled_2 - settled_1)
+let overshoot_down = 100 * (settled_4 - peak_down) / (settled_3 - settled_4)
+let overshoot = max(overshoot_up, overshoot_down)
+echo "overshoot_up_pct = $&overshoot_up"
+echo "overshoot_down_pct = $&overshoot_down"
+echo "overshoot_pct = $&overshoot"
+
+* Read the gates' overshoot at the first reversal, the buffer's own step
+meas tran gate_before avg v(xrep.gate) from=630n to=648n
+meas tran gate_after avg v(xrep.gate) from=930n to=948n
+meas tran gate_peak min v(xrep.gate) from=650n to=750n
+let gate_overshoot = 100 * (gate_after - gate_peak) / (gate_before - gate_after)
+echo "gate_overshoot_pct = $&gate_overshoot"
 
 * Read the mirror node's time constant at the first reversal, to 63% of its swing
 meas tran mirror_before avg v(xrep.mirror) from=630n to=648n
