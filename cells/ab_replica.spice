@@ -21,9 +21,9 @@ XMmirror_b drain_b gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 ad=0.58 as=0
 * Keep the diode side's drain at the gates' level, as in the channel's diode. The pair's offset only moves that drain by a few mV and carries no current into it, so the swap still cancels the mirror's gain error and offset.
 * Two copies of the sink bias's source, about 2.4 uA, within the vdda budget
 XMbuf_tail buf_tail vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* W=20 L=1 for gm/Id near 18 at 1.2 uA a side
-XMbuf_in buf_diode mirror buf_tail buf_tail sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMbuf_feedback gate gate buf_tail buf_tail sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* W=10 L=1.5 for gm/Id near 15 at 1.2 uA a side. Wider or longer pairs gained under 0.01% of lag and rang more.
+XMbuf_in buf_diode mirror buf_tail buf_tail sky130_fd_pr__pfet_01v8_lvt W=10 L=1.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMbuf_feedback gate gate buf_tail buf_tail sky130_fd_pr__pfet_01v8_lvt W=10 L=1.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * Keep the load small, so that its own pole sits well above the loop's
 XMbuf_diode buf_diode buf_diode vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMbuf_out gate buf_diode vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
