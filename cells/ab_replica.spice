@@ -18,7 +18,7 @@ XMmirror_a drain_a gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 ad=0.58 as=0
 XMmirror_b drain_b gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Gate buffer, a PMOS pair in unity gain from the diode side's drain to the gates
-* Keep the diode side's drain at the gates' level, as in the channel's diode. The pair's offset only moves that drain by a few mV and carries no current into it, so the swap still cancels the mirror's gain error and offset.
+* Keep the diode side's drain at the gates' level, as in the channel's diode. The pair's offset moves that drain by a few mV and drives no current into it. The swap still cancels the mirror devices' gain error and offset, and the buffer's offset costs about 0.008% of gm per mV.
 * Two copies of the sink bias's source, about 2.4 uA, within the vdda budget
 XMbuf_tail buf_tail vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * W=10 L=1.5 for gm/Id near 15 at 1.2 uA a side. Wider or longer pairs gained under 0.01% of lag and rang more.
@@ -28,8 +28,8 @@ XMbuf_feedback gate gate buf_tail buf_tail sky130_fd_pr__pfet_01v8_lvt W=10 L=1.
 XMbuf_diode buf_diode buf_diode vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMbuf_out gate buf_diode vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Damp the buffer's loop, 30 kOhm and 0.3 pF from the diode side's drain to the gates
-* Block DC with the capacitor. A bare resistor loads the buffer's finite gain and moved the replica's gm by up to -0.7%.
+* Damp the buffer's loop from the diode side's drain to the gates
+* 30 kOhm and 0.3 pF hold the reversals' overshoot under 8% at every corner. Block DC with the capacitor, because a bare resistor loads the buffer's finite gain and moved the replica's gm by up to -0.9%.
 XRdamp mirror damp vss sky130_fd_pr__res_high_po W=0.35 L=29
 XCdamp damp gate sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 

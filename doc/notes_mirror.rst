@@ -12,13 +12,13 @@ Short mirrors shift the replica from the channel
    Shorter mirrors of the same Vgs cut the lag to 0.42 to 0.56% with 63% times of 1.2 to 1.9 ns
    (W = 0.42 um to 0.7 um, L = 0.5 um to 1 um, mirror_lag bench at tt, ss_cold and ff_hot). They
    miss the 0.4% target, and they move the replica's small-signal gm from the channel's by -1.5
-   to +0.6% over the corners, against +0.28 to +0.33% with the channel's own mirror. The cause
+   to +0.6% over the corners, against +0.28% (tt), +0.33% (ss_cold) and +1.36% (ff_hot) with
+   the channel's own mirror. The cause
    is the short device's larger output conductance: the mirror's output drain sits about 0.17 V
    below its diode, as in the channel, so the systematic mirror gain differs from the channel's
    and the swap does not cancel it. The diode-side drain also moves by -8 to +51 mV from the
-   channel's. No short mirror was kept. A fast mirror must keep the channel's W = 2 um, L = 4 um
-   devices and drive their gates from a buffer, for example a flipped voltage follower whose
-   input node is held at a copy of the channel's diode voltage.
+   channel's. No short mirror was kept, and the replica now keeps the channel's devices with a
+   gate buffer (below).
 
 Lag floor of the pair
    With a minimum-size mirror and its wire loads removed, a scratch copy of the mirror_lag deck
@@ -51,3 +51,43 @@ Plate A parasitic kept in the budget
    then no longer follows the chop. Plate B's taps would then move to 0.36 and 0.44 V to keep
    the 40 mV step. That change belongs to the switched capacitor cell and was
    not tried.
+
+Buffered replica mirror
+   The replica keeps the channel's W = 2 um, L = 4 um mirror devices and drives both gates from a
+   unity-gain buffer, a pfet_01v8_lvt pair of W = 10 um, L = 1.5 um on 2.4 uA from two copies of
+   vbp, with its feedback device on the gates. The diode side's drain therefore sits at the gates'
+   level, as in the channel's diode, and the swap still exchanges the two devices once a window.
+   A series 30 kOhm and 0.3 pF from the diode side's drain to the gates damps the loop. The table
+   gives the mirror_lag bench (schematic) with this mirror.
+
+   ========  ===========  ===============  ============  =============  ===============
+   Corner    Lag (%)      Diode side (mV)  gm match (%)  Overshoot (%)  Gate overshoot
+   ========  ===========  ===============  ============  =============  ===============
+   tt        0.59         -2.2             +0.27         7.7            12.0%
+   ss_cold   0.54         -2.1             +0.32         5.7            10.1%
+   ff_hot    0.72         -3.4             +1.35         7.0            13.2%
+   ========  ===========  ===============  ============  =============  ===============
+
+   The lag was 1.38%, 1.27% and 1.50% with the diode-connected mirror. Overshoot is the replica's
+   output current at the two chop reversals against its step, and the gate overshoot is the
+   gates' own at the first reversal. The buffer draws 2.4 uA at tt, 1.9 uA at ss_cold and 3.0 uA
+   at ff_hot. The ff_hot gm match of +1.35% was already +1.36% with the diode-connected mirror,
+   so it does not come from the buffer. The output side sits 42 mV below the channel's output
+   there (see the fold level below), and the cause is still open.
+
+Buffer offset
+   The buffer's offset moves the diode side's drain against the gates and carries no current,
+   because the damping capacitor blocks DC. Both mirror devices take the diode role with the
+   same drain level, so the swap does not cancel this term. It costs 0.0077% of gm per mV of
+   offset at tt (mirror_lag bench with 10 mV forced each way, +0.20% and +0.34% against +0.27%).
+   No mismatch samples of the buffer were run.
+
+Remaining lag of the buffered mirror
+   More buffer current does not lower the lag. With 3.6 uA, or with the damping resistor from
+   15 to 60 kOhm, the lag stayed at 0.58% at tt while the overshoot changed. Each reversal moves
+   the diode side's drain with the gates by about 30 mV, and the pair's signal current charges
+   that node's own capacitance. An extra 10 fF there added 0.11% of lag, so the node holds about
+   20 fF of effective load (pair drain, swap switches, wire, buffer input, damping resistor).
+   Together with the pair's floor of about 0.35%, this sets the 0.54 to 0.72%. The drain must
+   follow the gates for the replica's gm to match the channel's, so holding it still is no way
+   out (see the servo below).

@@ -82,6 +82,14 @@ alter vswap dc = 0
 save i(vrout) v(xrep.mirror) v(xrep.fold) v(xrep.gate)
 tran 0.05n 1600n 0 0.1n
 
+* Refuse a run that stopped before the window's end
+* Check the last time point, because a measure window past the data reads 0 rather than failing.
+let run_end = time[length(time) - 1]
+if run_end < 1599n
+  echo "mirror_lag: the run stopped at $&run_end s, before the window's end"
+  quit 1
+end
+
 * Settled current near the end of each segment
 meas tran settled_1 avg i(vrout) from=628n to=648n
 meas tran settled_2 avg i(vrout) from=928n to=948n
