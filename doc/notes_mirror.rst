@@ -91,3 +91,12 @@ Remaining lag of the buffered mirror
    Together with the pair's floor of about 0.35%, this sets the 0.54 to 0.72%. The drain must
    follow the gates for the replica's gm to match the channel's, so holding it still is no way
    out (see the servo below).
+
+Trim loop with the buffered mirror
+   The whole loop at tt locks at code 28 with a gm error of +3.07% (trim bench, tt, no
+   mismatch samples, schematic). Its six windows read +59.4, -211.1, -76.2, -15.3, +29.0 and
+   +13.7 mV at trial codes 32, 16, 24, 28, 30 and 29, so the balance lies between codes 28 and
+   29. The held replica balances at code 26.65 with a gm error of -0.29% at the held code 26
+   (replica_held bench, tt), the same as with the diode-connected mirror (26.65, -0.28%), since
+   the buffer moves no DC level. The lag's cut of about 0.8% is a third of a code, so the lock
+   code does not move at tt.
