@@ -54,7 +54,8 @@ RECORDS := benches/records
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_cold,ss_cold_2v0,ff_hot_1v6,ff_hot,tt_passives_high,tt_passives_low
 BLOCK_BENCHES := ref_startup dac_sweep array_headroom integrator_loop cal_enable replica_held ripple_ac headroom_trip
-RECORD_HEADER = echo "Recorded by make $@ at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"
+# Leave the records out of the clean check, since tee may empty the record before the check runs.
+RECORD_HEADER = echo "Recorded by make $@ at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!$(RECORDS)' || echo ' with local changes')"
 
 .PHONY: crossings crossings-trim recorded-runs half-step random-start
 
