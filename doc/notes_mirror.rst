@@ -72,8 +72,11 @@ Buffered replica mirror
    output current at the two chop reversals against its step, and the gate overshoot is the
    gates' own at the first reversal. The buffer draws 2.4 uA at tt, 1.9 uA at ss_cold and 3.0 uA
    at ff_hot. The ff_hot gm match of +1.35% was already +1.36% with the diode-connected mirror,
-   so it does not come from the buffer. The output side sits 42 mV below the channel's output
-   there (see the fold level below), and the cause is still open.
+   so it does not come from the buffer. At ff_hot the bench channel's own gm moves from
+   9.79 uS to 10.30 uS as its common mode goes from 0.36 V to 0.44 V, while the replica's stays
+   at 10.25 uS, so the match reads +4.6% at 0.36 V and -0.5% at 0.44 V (scratch copies of the
+   mirror_lag deck at ff_hot). The ff_hot figure therefore depends on where the bench holds the
+   channel, and the cause of the channel's slope is still open.
 
 Buffer offset
    The buffer's offset moves the diode side's drain against the gates and carries no current,
