@@ -29,7 +29,7 @@ XMbuf_diode buf_diode buf_diode vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 a
 XMbuf_out gate buf_diode vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Damp the buffer's loop from the diode side's drain to the gates
-* 30 kOhm and 0.3 pF hold the reversals' overshoot under 8% at every corner. Block DC with the capacitor, because a bare resistor loads the buffer's finite gain and moved the replica's gm by up to -0.9%.
+* 30 kOhm and 0.3 pF hold the reversals' overshoot under 9% at every corner. Block DC with the capacitor, because a bare resistor loads the buffer's finite gain and moved the replica's gm by up to -0.9%.
 * Put the resistor on the gates' side, so that its own capacitance loads the gates rather than the diode side's drain.
 XCdamp mirror damp sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XRdamp damp gate vss sky130_fd_pr__res_high_po W=0.35 L=29

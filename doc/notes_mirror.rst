@@ -57,26 +57,27 @@ Buffered replica mirror
    unity-gain buffer, a pfet_01v8_lvt pair of W = 10 um, L = 1.5 um on 2.4 uA from two copies of
    vbp, with its feedback device on the gates. The diode side's drain therefore sits at the gates'
    level, as in the channel's diode, and the swap still exchanges the two devices once a window.
-   A series 30 kOhm and 0.3 pF from the diode side's drain to the gates damps the loop. The table
-   gives the mirror_lag bench (schematic) with this mirror.
+   A series 0.3 pF and 30 kOhm from the diode side's drain to the gates damps the loop, with the
+   resistor on the gates' side. On the drain's side its own capacitance cost 0.03% more lag at
+   tt. The table gives the mirror_lag bench (schematic) with this mirror.
 
    ========  ===========  ===============  ============  =============  ===============
-   Corner    Lag (%)      Diode side (mV)  gm match (%)  Overshoot (%)  Gate overshoot
+   Corner    Lag (%)      Diode side (mV)  gm match (%)  Overshoot (%)  Gates (%)
    ========  ===========  ===============  ============  =============  ===============
-   tt        0.59         -2.2             +0.27         7.7            12.0%
-   ss_cold   0.54         -2.1             +0.32         5.7            10.1%
-   ff_hot    0.72         -3.4             +1.35         7.0            13.2%
+   tt        0.56         -2.2             +0.27         8.1            13.0
+   ss_cold   0.51         -2.1             +0.32         6.1            10.9
+   ff_hot    0.69         -3.4             +1.35         7.4            14.1
    ========  ===========  ===============  ============  =============  ===============
 
    The lag was 1.38%, 1.27% and 1.50% with the diode-connected mirror. Overshoot is the replica's
-   output current at the two chop reversals against its step, and the gate overshoot is the
-   gates' own at the first reversal. The buffer draws 2.4 uA at tt, 1.9 uA at ss_cold and 3.0 uA
-   at ff_hot. The ff_hot gm match of +1.35% was already +1.36% with the diode-connected mirror,
-   so it does not come from the buffer. At ff_hot the bench channel's own gm moves from
-   9.79 uS to 10.30 uS as its common mode goes from 0.36 V to 0.44 V, while the replica's stays
-   at 10.25 uS, so the match reads +4.6% at 0.36 V and -0.5% at 0.44 V (scratch copies of the
-   mirror_lag deck at ff_hot). The ff_hot figure therefore depends on where the bench holds the
-   channel, and the cause of the channel's slope is still open.
+   output current at the two chop reversals against its step, and the gate overshoot is the gates'
+   own at the first reversal. The buffer draws 2.4 uA at tt, 1.9 uA at ss_cold and 3.0 uA at
+   ff_hot (the deck's operating point). The ff_hot gm match of +1.35% was already +1.36% with the
+   diode-connected mirror, so it does not come from the buffer. At ff_hot the bench channel's own
+   gm moves from 9.79 uS to 10.30 uS as its common mode goes from 0.36 V to 0.44 V, while the
+   replica's stays at 10.25 uS, so the match reads +4.6% at 0.36 V and -0.5% at 0.44 V (scratch
+   copies of the mirror_lag deck at ff_hot). The ff_hot figure therefore depends on where the
+   bench holds the channel, and the cause of the channel's slope is still open.
 
 Buffer offset
    The buffer's offset moves the diode side's drain against the gates and carries no current,
@@ -87,13 +88,15 @@ Buffer offset
 
 Remaining lag of the buffered mirror
    More buffer current does not lower the lag. With 3.6 uA, or with the damping resistor from
-   15 to 60 kOhm, the lag stayed at 0.58% at tt while the overshoot changed. Each reversal moves
+   15 to 60 kOhm, the lag stayed at 0.58% at tt while the overshoot changed (resistor on the
+   drain's side). Each reversal moves
    the diode side's drain with the gates by about 30 mV, and the pair's signal current charges
    that node's own capacitance. An extra 10 fF there added 0.11% of lag, so the node holds about
    20 fF of effective load (pair drain, swap switches, wire, buffer input, damping resistor).
-   Together with the pair's floor of about 0.35%, this sets the 0.54 to 0.72%. The drain must
+   Together with the pair's floor of about 0.35%, this sets the 0.51 to 0.69%. The drain must
    follow the gates for the replica's gm to match the channel's, so holding it still is no way
-   out (see the servo below).
+   out. A servo that held it at a copy of the diode level moved the replica's gm by +1.0% at tt
+   and oscillated.
 
 Trim loop with the buffered mirror
    The whole loop at tt locks at code 28 with a gm error of +3.07% (trim bench, tt, no

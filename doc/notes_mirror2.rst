@@ -22,7 +22,7 @@ Undamped buffer loop rings
    and the gates by 81% at tt, with a 600 kOhm damping resistor, and oscillated without one. The
    diode side's drain is a small integrating node of about 20 fF, and behind the buffer's 20 uS
    sit about 90 fF of gates, so the loop has two poles and little damping. The fix is a series 30 kOhm
-   and 0.3 pF from the drain to the gates, which brings the overshoot to 5.7 to 7.7% over the
+   and 0.3 pF from the drain to the gates, which brings the overshoot to 6.1 to 8.1% over the
    corners.
 
 Bare damping resistor moves the gm
@@ -30,7 +30,7 @@ Bare damping resistor moves the gm
    overshoot) but moved the replica's gm from the channel's to -0.2 to -0.9% at tt. The buffer's
    finite gain leaves a small signal across the resistor, and its current is lost from the
    mirror's gain. A series 0.3 pF capacitor blocks it at low frequency, which restores the gm
-   match to +0.27% and lowers the lag from 0.9% to 0.59%, since the network no longer loads the
+   match to +0.27% and lowers the lag from 0.9% to 0.6%, since the network no longer loads the
    drain between reversals.
 
 Servo on the drain breaks the gm match
@@ -38,4 +38,4 @@ Servo on the drain breaks the gm match
    L = 4 um diode) with the buffer's full gain would keep that node still at the reversals, but
    the loop oscillated with the same damping and the replica's gm moved by +1.0% at tt, because
    the drain no longer follows the gates as the channel's diode does. It was not kept. The lag
-   that remains (0.54 to 0.72%) comes from the drain's own capacitance and the pair's floor.
+   that remains (0.51 to 0.69%) comes from the drain's own capacitance and the pair's floor.
