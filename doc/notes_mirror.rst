@@ -99,10 +99,11 @@ Remaining lag of the buffered mirror
    and oscillated.
 
 Trim loop with the buffered mirror
-   The whole loop at tt locks at code 28 with a gm error of +3.07% (trim bench, tt, no
-   mismatch samples, schematic). Its six windows read +59.4, -211.1, -76.2, -15.3, +29.0 and
-   +13.7 mV at trial codes 32, 16, 24, 28, 30 and 29, so the balance lies between codes 28 and
-   29. The held replica balances at code 26.65 with a gm error of -0.29% at the held code 26
-   (replica_held bench, tt), the same as with the diode-connected mirror (26.65, -0.28%), since
-   the buffer moves no DC level. The lag's cut of about 0.8% is a third of a code, so the lock
-   code does not move at tt.
+   The whole loop at tt locks at code 28 with a gm error of +3.07% (trim bench, tt, no mismatch
+   samples, schematic). Its six windows read +60.6, -211.1, -74.4, -5.8, +29.9 and +12.0 mV at
+   trial codes 32, 16, 24, 28, 30 and 29, so the balance lies between codes 28 and 29, about a
+   third of the way up by interpolation. The same run with the diode-connected mirror locks at
+   code 29 with +4.73%, its windows reading +46.9, -219.9, -86.2, -16.2, +13.6 and -5.7 mV and
+   its balance lying between codes 29 and 30. The buffer thus moves the balance down by about one
+   code. The held replica balances at code 26.65 with a gm error of -0.29% at the held code 26
+   (replica_held bench, tt) with either mirror, since the buffer moves no DC level.
