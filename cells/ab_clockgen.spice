@@ -149,11 +149,11 @@ Xp1sdrive p1s_gate_bar vss vss vdda vdda p1s sky130_fd_sc_hd__inv_2
 Xp1sbdrive p1s vss vss vdda vdda p1sb sky130_fd_sc_hd__inv_2
 
 * Gate and drive phi2, from the end of the delay line to the next clock edge
-* Hold phi2 off while phi1s is on. A copy latch that flips early would otherwise close phi2
-* over the held gates, as in one mismatch sample at tt, where the simulator flipped the
-* idle NAND pair within one 0.65 ns step in 6 of 134 periods and phi2 closed 1.9 ns before
-* phi1s opened.
-Xp2gate start_bar run p1s_gate_bar vss vss vdda vdda p2_gate_bar sky130_fd_sc_hd__nand3_1
+* Hold phi2 off until phi1s's own driver has fallen. The idle copy latch flipped within one
+* time step in some periods of the whole loop (6 of 134 in a tt mismatch sample, 4 of 134 at
+* tt), and phi2 then closed over the held gates before phi1s opened. Gating on the start of
+* phi1s's gate alone left phi2 rising 0.4 ns before phi1s fell.
+Xp2gate start_bar run p1sb vss vss vdda vdda p2_gate_bar sky130_fd_sc_hd__nand3_1
 Xp2drive p2_gate_bar vss vss vdda vdda p2 sky130_fd_sc_hd__inv_2
 Xp2bdrive p2 vss vss vdda vdda p2b sky130_fd_sc_hd__inv_2
 
