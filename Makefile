@@ -130,3 +130,18 @@ bench-model: rtl layout
 # Run the logic bench around the model
 bench-logic:
 	signoff sim $(CONFIG) logic
+
+# Read the calibration windows after cal_en with the first trial held, at tt and ss_cold
+SETTLING_BUILD := build/rtl_settling
+SETTLING_CORNERS := tt,ss_cold
+.PHONY: settling
+settling: layout
+	@mkdir -p $(RECORDS)
+	rm -rf $(SETTLING_BUILD) && mkdir -p $(SETTLING_BUILD)
+	cd $(SETTLING_BUILD) && ngspice -b vlnggen -- --top-module ab_sar_settling_cosim \
+	  $(CURDIR)/benches/lib/ab_sar_settling_cosim.sv $(CURDIR)/rtl/ab_sar.sv > vlnggen.log 2>&1
+	@test -f $(SETTLING_BUILD)/.so || { cat $(SETTLING_BUILD)/vlnggen.log; echo "settling: vlnggen wrote no library"; exit 1; }
+	mv $(SETTLING_BUILD)/.so $(SETTLING_BUILD)/ab_sar_settling_cosim.so
+	sed 's#build/rtl/ab_sar_cosim.so#$(SETTLING_BUILD)/ab_sar_settling_cosim.so#' cells/ab_logic.spice > $(SETTLING_BUILD)/ab_logic.spice
+	{ $(RECORD_HEADER); signoff sim benches/settling.toml settling --corner $(SETTLING_CORNERS) -j 2 --out build/settling 2>&1; } \
+	  | tee $(RECORDS)/settling.txt

@@ -6,11 +6,6 @@ root="$(cd "$(dirname "$0")/.." && pwd)"
 work="${SIGNOFF_DIR:-$root/build/logic}"
 mkdir -p "$work"
 
-# Read the netlist under sign-off, which this bench does not simulate
-if [ -n "${SIGNOFF_NETLIST:-}" ]; then
-    head -c 1 "$SIGNOFF_NETLIST" > /dev/null
-fi
-
 # Compile the model with the ideal block tables and the real SAR
 echo "logic: compiling in $work"
 iverilog -g2012 -Wall -Wno-timescale -I "$root/benches/lib/logic_parameters" -I "$root/model" \

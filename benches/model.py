@@ -6,16 +6,13 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, crossings, held_logic, read_figures, read_table, value_at, windows
-from model_measure import (balance, code_error, interpolate, linearity, predicted_code, read_points,
-                           switch_point)
+from measure import MeasureError, crossings, read_figures, read_table, read_wrdata, value_at
+from model_measure import (bracketed_balance, check_window, code_error, fill_deck, interpolate, linearity,
+                           read_points, read_windows, switch_point)
 import trim
 
 CLOCK_HZ = 10e6
-CLOCK_NS = 100.0
 FIRST_EDGE_NS = 50.0
-REQUEST_DELAY_NS = 3.0
-PERIOD_CLOCKS = 16
 CODES = 64
 EN_RISE_US = trim.EN_RISE_US
 
@@ -23,240 +20,31 @@ EN_RISE_US = trim.EN_RISE_US
 ROUT_V = 0.65
 OUTPUT_V = 1.0
 
-# Guess the balance above f x C to pick the window deck's two codes, which bracket it
-BALANCE_GUESS = 1.04
-CODE_SPREAD = 2
+# Bracket the balance by two replica tails whose gm lies this far from f x C
+# The bracket holds every balance that leaves the trimmed gm inside the specification's 8%,
+# and keeps each window's end within about 0.2 V of vg, well inside the integrator's swing.
+BRACKET = (0.94, 1.10)
+
+# Refuse a window that leaves the integrator's linear swing about vref or nears a rail
+SWING_LIMIT_V = 0.45
+RAIL_MARGIN_V = 0.1
 
 # Sweep the replica's tail current, in uA
-TAIL_POINTS_UA = [0.4 + 0.2 * k for k in range(29)]
+TAIL_FIRST_UA = 0.4
+TAIL_STEP_UA = 0.2
+TAIL_POINTS = 29
+
+# Run the window deck for four bit periods: one from the operating point, one at the low tail,
+# one just after the step to the high tail and one settled there
+WINDOW_PERIODS = 4
+
+DECKS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "model")
 
 # Run long supply ramps, each a ramp time, a stall level from ref_ok's rise and a stall time, in us and V
 # The stalls sit 5 mV either side of the rise, where a supply that hangs must still end in one search.
 LONG_RUNS = [("ramp_10us", 10.0, None, 0.0), ("ramp_100us", 100.0, None, 0.0),
              ("ramp_1ms", 1000.0, None, 0.0), ("stall_above", 10.0, 0.005, 50.0),
              ("stall_below", 10.0, -0.005, 50.0)]
-
-REFERENCE_DECK = """* ARKOSE-BIAS model characterisation, reference
-.include {header}
-.include {netlist}
-
-* Supply, a slow rise from 1.0 V to 2.0 V and a slow fall back, en tied to it
-* Ramp rather than sweep, since a DC sweep solves each point afresh and loses the checks' hysteresis.
-Vdda vdda 0 PWL(0 0 {settle}u 1.0 {top}u 2.0 {hold}u 2.0 {bottom}u 1.0)
-Ven en vdda 0
-Xref vdda 0 en vbp ref_ok ab_reference
-Cload_ok ref_ok 0 5f
-
-* Load vbp with the gates of the blocks that copy it
-Cload_vbp vbp vdda 3p
-
-* Copy the core current
-* Hold the copy's Vsd at 0.9 V, as a cascoded mirror in another block would.
-XMcopy copy vbp vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Vcopy vdda copy 0.9
-
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-save {vectors}
-tran 20n {bottom}u
-wrdata reference_ramps.txt {vectors}
-
-* Sweep the temperature at the corner's supply
-alter vdda dc = {vdd}
-dc temp -20 85 5
-wrdata reference_temperature.txt i(vcopy)
-.endc
-.end
-"""
-
-REFERENCE_TRIP_DECK = """* ARKOSE-BIAS model characterisation, reference current check
-.include {header}
-.include {netlist}
-
-* Settled supply and en
-Vdda vdda 0 {vdd}
-Ven en 0 {vdd}
-Xref vdda 0 en vbp ref_ok ab_reference
-Cload_ok ref_ok 0 5f
-
-* Force vbp, and so the core current, from the bench
-* Override the core's own loop, since on a supply ramp the supply detector hides this check.
-Vforce vbp 0 {vdd}
-
-* Copy the core current
-XMcopy copy vbp vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Vcopy vdda copy 0.9
-
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-save i(vcopy) v(xref.low_current)
-dc vforce {low} {high} 2m
-wrdata reference_trip.txt i(vcopy) v(xref.low_current)
-.endc
-.end
-"""
-
-REFERENCE_START_DECK = """* ARKOSE-BIAS model characterisation, reference start-up
-.include {header}
-.include {netlist}
-
-* Settled supply, en raised as in the trim loop
-Vdda vdda 0 {vdd}
-Ven en 0 PWL(0 0 {en_rise}u 0 {en_end}u {vdd})
-Xref vdda 0 en vbp ref_ok ab_reference
-Cload_ok ref_ok 0 5f
-
-* Load vbp with the gates of the blocks that copy it
-Cload_vbp vbp vdda 3p
-
-* Copy the core current
-XMcopy copy vbp vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Vcopy vdda copy 0.9
-
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-save v(en) i(vcopy) v(ref_ok) v(xref.low_current)
-tran 2n {stop}u
-wrdata reference_start.txt v(en) i(vcopy) v(ref_ok) v(xref.low_current)
-.endc
-.end
-"""
-
-DAC_DECK = """* ARKOSE-BIAS model characterisation, trim DAC
-.include {header}
-.include {netlist}
-
-Vdda vdda 0 {vdd}
-Ven en 0 {vdd}
-Xref vdda 0 en vbp ref_ok ab_reference
-
-* DAC into the array, the replica's diode on its output
-Xdac vdda 0 vbp trim0 trim1 trim2 trim3 trim4 trim5 lock idac_dac ab_trim_dac
-Vidac idac_dac idac 0
-Xarr vdda 0 vbp idac outputs outputs outputs outputs outputs outputs outputs outputs ioutr_array ab_mirror_array
-Voutputs outputs 0 {output}
-Vtail ioutr ioutr_array 0
-Xrep vdda 0 vbp ioutr vinp vinn rout swap ab_replica
-Vinp vinp 0 0.4
-Vinn vinn 0 0.4
-Vrout rout 0 {rout}
-Vswap swap 0 0
-
-* Code and half unit
-Vtrim0 trim0 0 0
-Vtrim1 trim1 0 0
-Vtrim2 trim2 0 0
-Vtrim3 trim3 0 0
-Vtrim4 trim4 0 0
-Vtrim5 trim5 0 0
-Vlock lock 0 0
-
-.control
-{points}
-.endc
-.end
-"""
-
-REPLICA_DECK = """* ARKOSE-BIAS model characterisation, replica and switched capacitor
-.include {header}
-.include {netlist}
-
-Vdda vdda 0 {vdd}
-Ven en 0 {vdd}
-Xref vdda 0 en vbp ref_ok ab_reference
-
-* Replica, its tail set by a bench sink
-Xrep vdda 0 vbp ioutr vinp vinn rout swap ab_replica
-Itail ioutr 0 2.4u
-Vinp vinp 0 DC 0.4 AC 0.5
-Vinn vinn 0 DC 0.4 AC 0.5 180
-Vrout rout 0 {rout}
-Vswap swap 0 0
-
-* Switched capacitor with every phase open, its plates driven from the bench
-Xsc vdda 0 taps taps vinp vinn rout rout p1 p1b p1s p1sb p2 p2b ab_sc_resistor
-Vtaps taps 0 0.4
-Vp1 p1 0 0
-Vp1b p1b 0 {vdd}
-Vp1s p1s 0 0
-Vp1sb p1sb 0 {vdd}
-Vp2 p2 0 0
-Vp2b p2b 0 {vdd}
-Vplatea xsc.platea 0 DC 0.4 AC 1
-Vplateb xsc.plateb 0 0.4
-
-.control
-ac lin 1 1k 1k
-let cap = mag(i(vplateb)) / (2 * pi * 1k)
-echo "cap_f = $&cap"
-{points}
-.endc
-.end
-"""
-
-LATCH_DECK = """* ARKOSE-BIAS model characterisation, latch offset
-.include {header}
-.include {netlist}
-
-Vdda vdda 0 {vdd}
-Vcal cal_en 0 {vdd}
-Vstrobe strobe 0 0
-Vref vref 0 {vref}
-Vout vout 0 {vref}
-Xlat vdda 0 cal_en strobe vout vref dec ab_latch
-
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-save v(xlat.pre_out_p) v(xlat.pre_out_n)
-dc vout {low} {high} 0.2m
-wrdata latch.txt v(xlat.pre_out_p) v(xlat.pre_out_n)
-.endc
-.end
-"""
-
-WINDOW_VECTORS = ["v(xdut.vout)", "v(xdut.vref)", "v(xdut.rst)", "v(xdut.dump)", "v(xdut.strobe)"]
-
-WINDOW_DECK = """* ARKOSE-BIAS model characterisation, calibration windows
-.include {header}
-.include {netlist}
-.include {logic}
-.include {root}/cells/arkose_bias.spice
-
-* Settled supplies, en high
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vdd}
-Ven en 0 {vdd}
-
-* Bench clock through 50 ohm with 1 ns edges
-Vclk clk_src 0 PULSE(0 {vdd} 50n 1n 1n 49n 100n)
-Rclk clk_src clk 50
-
-Xdut vdda vddd 0 en clk outputs outputs outputs outputs outputs outputs outputs outputs
-+ trim0 trim1 trim2 trim3 trim4 trim5 lock arkose_bias
-Voutputs outputs 0 {output}
-Clock lock 0 20f
-
-.control
-* Match the trim loop's truncation error, since the loop's d_cosim sets trtol through xtrtol
-option trtol=3
-save {vectors}
-tran {step}n {stop}u 0 {step}n
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-wrdata window.txt {vectors}
-.endc
-.end
-"""
-
 
 def cpu_seconds():
     # Add up the CPU time of every simulation so far
@@ -268,9 +56,27 @@ def report(stage, started):
     print(f"model: {stage} ({cpu_seconds() - started:.1f} CPU-s)", flush=True)
 
 
-def fill(template, env, **values):
-    return template.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
-                           vdd=env["SIGNOFF_VDD"], **values)
+def deck(name, env, **values):
+    # Read one characterisation deck and fill in the corner and the bench's values
+    path = os.path.join(DECKS, name + ".spice")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    return fill_deck(text, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], values)
+
+
+def environment():
+    # Read the corner from signoff, its temperature too
+    env = trim.environment()
+    if not os.environ.get("SIGNOFF_TEMP"):
+        raise MeasureError("missing SIGNOFF_TEMP, the corner's temperature")
+    try:
+        env["SIGNOFF_TEMP"] = float(os.environ["SIGNOFF_TEMP"])
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_TEMP is '{os.environ['SIGNOFF_TEMP']}', not a temperature")
+    return env
 
 
 REFERENCE_VECTORS = ["v(vdda)", "i(vcopy)", "v(ref_ok)", "v(xref.headroom)", "v(xref.supply_low)",
@@ -289,8 +95,8 @@ def reference(env):
     vdd = float(env["SIGNOFF_VDD"])
     top = RAMP_SETTLE_US + RAMP_US
     hold = top + RAMP_HOLD_US
-    trim.run(fill(REFERENCE_DECK, env, settle=RAMP_SETTLE_US, top=top, hold=hold, bottom=hold + RAMP_US,
-                  vectors=" ".join(REFERENCE_VECTORS)), "reference", folder)
+    trim.run(deck("reference", env, settle_us=RAMP_SETTLE_US, top_us=top, hold_us=hold, bottom_us=hold + RAMP_US),
+             "reference", folder)
     ramps = read_table(os.path.join(folder, "reference_ramps.txt"), REFERENCE_VECTORS)
     temperature = read_table(os.path.join(folder, "reference_temperature.txt"), ["i(vcopy)"])
 
@@ -345,8 +151,7 @@ def reference(env):
     }
 
     # Find the core current where the current check trips, with vbp forced from the bench
-    trim.run(fill(REFERENCE_TRIP_DECK, env, low=f"{max(0.0, vdd - 1.5):.3f}", high=f"{vdd - 0.8:.3f}"),
-             "reference_trip", folder)
+    trim.run(deck("reference_trip", env), "reference_trip", folder)
     forced = read_table(os.path.join(folder, "reference_trip.txt"), ["i(vcopy)", "v(xref.low_current)"])
     tripped = switch_point(forced["scale"], forced["v(xref.low_current)"], [vdd] * len(forced["scale"]),
                            rising=True)
@@ -357,8 +162,7 @@ def reference(env):
 
     # Time the core's start from en, and ref_ok after the current check
     stop = EN_RISE_US + 5.0
-    trim.run(fill(REFERENCE_START_DECK, env, en_rise=EN_RISE_US, en_end=EN_RISE_US + 0.01, stop=stop),
-             "reference_start", folder)
+    trim.run(deck("reference_start", env, en_rise_us=EN_RISE_US, stop_us=stop), "reference_start", folder)
     start = read_table(os.path.join(folder, "reference_start.txt"),
                        ["v(en)", "i(vcopy)", "v(ref_ok)", "v(xref.low_current)"])
     time = start["scale"]
@@ -378,23 +182,13 @@ def reference(env):
 def dac(env):
     # Characterise the replica's tail current at every code, half unit off and on
     folder = env["SIGNOFF_DIR"]
-    vdd = float(env["SIGNOFF_VDD"])
-    lines, levels = [], {}
-    for half in (0, 1):
-        for code in range(CODES):
-            wanted = {f"vtrim{k}": vdd * (code >> k & 1) for k in range(6)}
-            wanted["vlock"] = vdd * half
-            for source, level in wanted.items():
-                if levels.get(source, 0.0) != level:
-                    lines.append(f"alter {source} dc = {level}")
-                    levels[source] = level
-            lines += ["op", "let idac = i(vidac)", "let tail = i(vtail)",
-                      f"echo \"dac_point {code} {half} $&idac $&tail\""]
-    log = trim.run(fill(DAC_DECK, env, output=OUTPUT_V, rout=ROUT_V, points="\n".join(lines)), "dac", folder)
+    log = trim.run(deck("dac", env, output_v=OUTPUT_V, rout_v=ROUT_V), "dac", folder)
     points = read_points(log, "dac_point", 4)
     if len(points) != 2 * CODES:
         raise MeasureError(f"the DAC deck gave {len(points)} points for {2 * CODES}")
     table = {(int(code), int(half)): (idac, tail) for code, half, idac, tail in points}
+    if len(table) != 2 * CODES:
+        raise MeasureError("the DAC deck repeated a code")
     return {"idac": [table[(code, 0)][0] for code in range(CODES)],
             "tail": [table[(code, 0)][1] for code in range(CODES)],
             "tail_rounded": [table[(code, 1)][1] for code in range(CODES)]}
@@ -403,16 +197,11 @@ def dac(env):
 def replica(env):
     # Characterise gm against tail current, averaged over the two swap states, and C
     folder = env["SIGNOFF_DIR"]
-    lines = []
-    for current in TAIL_POINTS_UA:
-        lines += [f"alter itail dc = {current}u", "alter vswap dc = 0", "ac lin 1 1k 1k",
-                  "let gm_straight = mag(i(vrout))", "set gm_straight = \"$&gm_straight\"",
-                  f"alter vswap dc = {env['SIGNOFF_VDD']}", "ac lin 1 1k 1k", "let gm_swapped = mag(i(vrout))",
-                  f"echo \"replica_point {current:.4g}e-6 $gm_straight $&gm_swapped\""]
-    log = trim.run(fill(REPLICA_DECK, env, rout=ROUT_V, points="\n".join(lines)), "replica", folder)
+    log = trim.run(deck("replica", env, rout_v=ROUT_V, tail_first_ua=TAIL_FIRST_UA, tail_step_ua=TAIL_STEP_UA,
+                        tail_points=TAIL_POINTS), "replica", folder)
     points = read_points(log, "replica_point", 3)
-    if len(points) != len(TAIL_POINTS_UA):
-        raise MeasureError(f"the replica deck gave {len(points)} points for {len(TAIL_POINTS_UA)}")
+    if len(points) != TAIL_POINTS:
+        raise MeasureError(f"the replica deck gave {len(points)} points for {TAIL_POINTS}")
     capacitance = read_figures(log, ["cap_f"])["cap_f"][0]
     return {"tail": [point[0] for point in points],
             "gm": [(point[1] + point[2]) / 2 for point in points],
@@ -420,90 +209,43 @@ def replica(env):
             "capacitance": capacitance}
 
 
-def scripted_logic(folder, root, codes, vdd):
-    # Write the logic cell with the SAR's outputs played from the bench, one code a bit period
-    with open(os.path.join(root, "cells", "ab_logic.spice")) as handle:
-        text = held_logic(handle.read(), codes[0], False, vdd)
-    edges = PERIOD_CLOCKS * len(codes)
-
-    def levels(edge):
-        count = edge % PERIOD_CLOCKS
-        code = codes[edge // PERIOD_CLOCKS]
-        wanted = {"cal_en_raw": 1, "rst_req_raw": count <= 2, "dump_req_raw": count == 15 or count <= 2,
-                  "run_req_raw": count != 15, "flip_req_raw": 6 <= count <= 11,
-                  "chop_raw": 6 <= count <= 11, "swap_req_raw": count >= 9,
-                  "strobe_req_raw": count == 15, "lock_raw": 0}
-        wanted.update({f"trim{k}_raw": code >> k & 1 for k in range(6)})
-        return {net: int(bool(level)) for net, level in wanted.items()}
-
-    # Start from the operating point of count 0, with cal_en already high
-    # Starting with cal_en low, as the SAR does, costs two bit periods of settling. From this
-    # start the first window still reads about 3 mV low at tt, so the bench discards it.
-    # Change each request 3 ns after the clock edge, as the SAR does through its buffers.
-    waves = {net: [(0.0, level)] for net, level in levels(0).items()}
-    for edge in range(edges):
-        instant = FIRST_EDGE_NS + CLOCK_NS * edge + REQUEST_DELAY_NS
-        for net, level in levels(edge).items():
-            if waves[net][-1][1] != level:
-                waves[net] += [(instant, waves[net][-1][1]), (instant + 0.1, level)]
-
-    lines = []
-    for line in text.splitlines():
-        fields = line.split()
-        if line.startswith("Vheld_") and fields[1] in waves:
-            points = " ".join(f"{instant:.3f}n {vdd * level:g}" for instant, level in waves[fields[1]])
-            line = f"Vheld_{fields[1]} {fields[1]} vss PWL({points})"
-        lines.append(line)
-    path = os.path.join(folder, "ab_logic_scripted.spice")
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    return path
+WINDOW_VECTORS = {"vout": "v(vout)", "vg": "v(vg)", "vref": "v(vref)", "rst": "v(rst)", "dump": "v(dump)",
+                  "strobe": "v(strobe)"}
 
 
-def window(env, root, codes):
-    # Run the calibration core for one bit period a code and read each window's end
+def window(env, tail_low, tail_high):
+    # Run the calibration core alone at two replica tails and read each window
     folder = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
-    stop_ns = FIRST_EDGE_NS + CLOCK_NS * PERIOD_CLOCKS * len(codes) + 100
-    text = WINDOW_DECK.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
-                              logic=scripted_logic(folder, root, codes, vdd), root=root, vdd=vdd,
-                              output=OUTPUT_V, vectors=" ".join(WINDOW_VECTORS), step=trim.STEP_NS,
-                              stop=stop_ns / 1e3)
-    trim.run(text, "window", folder)
-    wave = read_table(os.path.join(folder, "window.txt"), WINDOW_VECTORS)
-    time = wave["scale"]
-    half = vdd / 2
-    starts = crossings(time, wave["v(xdut.rst)"], half, rising=False)
-    ends = crossings(time, wave["v(xdut.dump)"], half, rising=True)
-    first_edge = FIRST_EDGE_NS * 1e-9
-    spans = [span for span in windows(starts, ends) if span[0] > first_edge][-len(codes):]
-    if len(spans) != len(codes):
-        raise MeasureError(f"{len(spans)} windows in the window deck for {len(codes)} codes")
-    # Read each window where the latch reads it, at the strobe after the window's end
-    # vout still moves by 5 to 15 mV after the dump, so the window's end would misplace the balance.
-    strobes = crossings(time, wave["v(xdut.strobe)"], half, rising=True)
-    results = []
-    for start, end in spans:
-        later = [instant for instant in strobes if instant > end]
-        if not later:
-            raise MeasureError(f"no strobe after the window ending at {end * 1e6:.3f} us")
-        results.append(value_at(time, wave["v(xdut.vout)"], later[0]) - value_at(time, wave["v(xdut.vref)"], later[0]))
-    last = [k for k, instant in enumerate(time) if spans[-1][0] <= instant <= spans[-1][1]]
-    vref = sum(wave["v(xdut.vref)"][k] for k in last) / len(last)
-    return results, vref
+    trim.run(deck("window", env, tail_low_ua=f"{tail_low * 1e6:.6g}", tail_high_ua=f"{tail_high * 1e6:.6g}",
+                  step_ns=trim.STEP_NS, periods=WINDOW_PERIODS), "window", folder)
+    table = read_wrdata(os.path.join(folder, "window.txt"), list(WINDOW_VECTORS.values()))
+    time = table["time"]
+    wave = {key: table[name] for key, name in WINDOW_VECTORS.items()}
+    results = read_windows(time, wave, vdd / 2, FIRST_EDGE_NS * 1e-9)
+    if len(results) != WINDOW_PERIODS:
+        raise MeasureError(f"{len(results)} windows in the window deck for {WINDOW_PERIODS} bit periods")
+
+    # Refuse a clipped window, leaving out the first, which starts from the operating point
+    for result in results[1:]:
+        check_window(result, vdd, SWING_LIMIT_V, RAIL_MARGIN_V)
+
+    # Take vg's level as its mean over the last window
+    last = [k for k, instant in enumerate(time) if results[-1]["start"] <= instant <= results[-1]["end"]]
+    vg = sum(wave["vg"][k] for k in last) / len(last)
+    return results, vg
 
 
-def latch(env, vref):
-    # Find the input difference that balances the latch's preamplifier
+def latch(env, vg):
+    # Find the input difference that balances the latch's preamplifier, vout against vg
     folder = env["SIGNOFF_DIR"]
-    trim.run(fill(LATCH_DECK, env, vref=f"{vref:.5f}", low=f"{vref - 0.02:.5f}", high=f"{vref + 0.02:.5f}"),
-             "latch", folder)
+    trim.run(deck("latch", env, vg_v=f"{vg:.5f}"), "latch", folder)
     table = read_table(os.path.join(folder, "latch.txt"), ["v(xlat.pre_out_p)", "v(xlat.pre_out_n)"])
     difference = [p - n for p, n in zip(table["v(xlat.pre_out_p)"], table["v(xlat.pre_out_n)"])]
     found = crossings(table["scale"], difference, 0.0, rising=True)
     if len(found) != 1:
         raise MeasureError(f"the latch's preamplifier balances {len(found)} times")
-    return found[0] - vref
+    return found[0] - vg
 
 
 def svh_array(name, values):
@@ -591,10 +333,10 @@ def run_model(folder, binary, name, arguments):
 
 def main():
     root = os.getcwd()
-    env = trim.environment()
+    env = environment()
     folder = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    temperature = env["SIGNOFF_TEMP"]
     corner = env["SIGNOFF_CORNER"]
     started = cpu_seconds()
 
@@ -608,16 +350,16 @@ def main():
     replica_values = replica(env)
     report("replica swept", started)
 
-    # Pick two codes about the expected balance, then run their windows
-    gm_codes = [interpolate(current, replica_values["tail"], replica_values["gm"]) for current in dac_values["tail"]]
+    # Set the replica's tail at the two ends of the bracket, then run the windows
     fc = CLOCK_HZ * replica_values["capacitance"]
-    guess = predicted_code(gm_codes, BALANCE_GUESS * fc)
-    low, high = max(0, guess - CODE_SPREAD), min(CODES - 1, guess + CODE_SPREAD)
-    print(f"model: running the windows at codes {low}, {low} and {high}", flush=True)
-    results, vref = window(env, root, [low, low, high])
+    tails = [interpolate(ratio * fc, replica_values["gm"], replica_values["tail"]) for ratio in BRACKET]
+    gm_ends = [interpolate(tail, replica_values["tail"], replica_values["gm"]) for tail in tails]
+    print(f"model: running the windows at tails of {tails[0] * 1e6:.4f} and {tails[1] * 1e6:.4f} uA", flush=True)
+    results, vg = window(env, tails[0], tails[1])
     report("windows run", started)
-    balanced, gain = balance((gm_codes[low], results[1]), (gm_codes[high], results[2]))
-    offset = latch(env, vref)
+    low, stepped, high = (result["value"] for result in results[1:])
+    balanced, gain = bracketed_balance((gm_ends[0], low), (gm_ends[1], high))
+    offset = latch(env, vg)
     report("latch swept", started)
     comparison_values = {"ratio": balanced / fc, "gain": gain, "offset": offset}
 
@@ -671,9 +413,13 @@ def main():
     print(f"fc_us = {fc * 1e6:.5f}")
     print(f"balance_ratio = {comparison_values['ratio']:.5f}")
     print(f"window_gain_mv_per_us = {gain * 1e-3:.4f}")
-    print(f"window_settling_mv = {1e3 * (results[1] - results[0]):.4f}")
-    print(f"window_low_mv = {1e3 * results[1]:.4f}")
-    print(f"window_high_mv = {1e3 * results[2]:.4f}")
+    print(f"tail_low_ua = {tails[0] * 1e6:.5f}")
+    print(f"tail_high_ua = {tails[1] * 1e6:.5f}")
+    print(f"window_low_mv = {1e3 * low:.4f}")
+    print(f"window_high_mv = {1e3 * high:.4f}")
+    print(f"window_start_mv = {1e3 * (results[0]['value'] - low):.4f}")
+    print(f"window_step_mv = {1e3 * (stepped - high):.4f}")
+    print(f"window_swing_mv = {1e3 * max(result['swing'] for result in results[1:]):.4f}")
     print(f"latch_offset_mv = {offset * 1e3:.4f}")
     print(f"replica_swap_pct = {replica_values['swap_pct']:.4f}")
     print(f"model_cpu_s = {loop_started - started:.1f}")

@@ -2,7 +2,7 @@
 
 import math
 
-from measure import MeasureError, crossings
+from measure import MeasureError, crossings, value_at, windows
 
 
 def read_points(text, tag, width):
@@ -73,10 +73,27 @@ def balance(first, second):
     return gm_first - window_first / gain, gain
 
 
-def predicted_code(codes_gm, target):
-    # Largest code whose gm lies below target, as a sign-only search ends
-    below = [code for code, gm in enumerate(codes_gm) if gm < target]
-    return max(below) if below else 0
+def bracketed_balance(first, second):
+    # Balance of two windows, refused where it lies outside the gm that the two windows bracket
+    balanced, gain = balance(first, second)
+    low, high = sorted((first[0], second[0]))
+    if not low <= balanced <= high:
+        raise MeasureError(f"the balance {balanced * 1e6:.4g} uS lies outside the bracket "
+                           f"{low * 1e6:.4g} to {high * 1e6:.4g} uS")
+    return balanced, gain
+
+
+def fill_deck(text, header, netlist, values):
+    # Include the corner after the deck's title, and replace each named parameter's default
+    lines = text.splitlines()
+    if not lines or not lines[0].strip():
+        raise MeasureError("the deck has no title line")
+    for name, value in values.items():
+        found = [k for k, line in enumerate(lines) if line.split()[:3] == [".param", name, "="]]
+        if len(found) != 1:
+            raise MeasureError(f"the deck '{lines[0]}' has {len(found)} defaults for {name}, not one")
+        lines[found[0]] = f".param {name} = {value}"
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
 
 
 def code_error(first, second):
@@ -85,3 +102,48 @@ def code_error(first, second):
         if not isinstance(code, int) or not 0 <= code <= 63:
             raise MeasureError(f"code {code} is not a 6-bit code")
     return abs(first - second)
+
+
+def read_windows(time, wave, level, after):
+    # Read each integration window after a time: its span, vout - vg at the next strobe and its swing
+    # Read at the strobe, where the latch decides, since vout still moves for a few ns after the dump.
+    for name in ("vout", "vg", "vref", "rst", "dump", "strobe"):
+        if name not in wave or len(wave[name]) != len(time):
+            raise MeasureError(f"the window record lacks {name}")
+    starts = crossings(time, wave["rst"], level, rising=False)
+    ends = crossings(time, wave["dump"], level, rising=True)
+    strobes = crossings(time, wave["strobe"], level, rising=True)
+    results = []
+    for start, end in windows([instant for instant in starts if instant > after], ends):
+        later = [instant for instant in strobes if instant > end]
+        if not later:
+            break
+        inside = [k for k, instant in enumerate(time) if start <= instant <= end]
+        if not inside:
+            raise MeasureError(f"the window from {start:.4g} s holds no point")
+        reading = value_at(time, wave["vout"], later[0]) - value_at(time, wave["vg"], later[0])
+        swing = max(abs(wave["vout"][k] - wave["vref"][k]) for k in inside)
+        results.append({"start": start, "end": end, "value": reading, "swing": swing,
+                        "low": min(wave["vout"][k] for k in inside), "high": max(wave["vout"][k] for k in inside)})
+    return results
+
+
+def check_window(result, vdd, swing_limit, rail_margin):
+    # Refuse a window that reached a rail or left the integrator's linear swing
+    where = f"the window from {result['start'] * 1e6:.3f} us"
+    if result["low"] < rail_margin or result["high"] > vdd - rail_margin:
+        raise MeasureError(f"{where} reaches a rail, vout from {result['low']:.3f} to {result['high']:.3f} V")
+    if result["swing"] > swing_limit:
+        raise MeasureError(f"{where} swings {result['swing'] * 1e3:.0f} mV from vref, beyond the "
+                           f"integrator's linear {swing_limit * 1e3:.0f} mV")
+
+
+def settling_errors(values, settled_count, settled_limit):
+    # Each window's distance from the mean of the last ones, refusing a record that has not settled
+    if settled_count < 2 or len(values) <= settled_count:
+        raise MeasureError(f"{len(values)} windows cannot show settling against the last {settled_count}")
+    last = values[-settled_count:]
+    if max(last) - min(last) > settled_limit:
+        raise MeasureError(f"the last {settled_count} windows still differ by {(max(last) - min(last)) * 1e3:.2f} mV")
+    settled = sum(last) / settled_count
+    return [value - settled for value in values[:-settled_count]], settled

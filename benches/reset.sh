@@ -6,11 +6,6 @@ root="$(cd "$(dirname "$0")/.." && pwd)"
 work="${SIGNOFF_DIR:-$root/build/reset}"
 mkdir -p "$work"
 
-# Read the netlist under sign-off, which this test does not simulate
-if [ -n "${SIGNOFF_NETLIST:-}" ]; then
-    head -c 1 "$SIGNOFF_NETLIST" > /dev/null
-fi
-
 # Compile the SAR and its test
 echo "reset: compiling in $work"
 iverilog -g2012 -Wall -Wno-timescale -o "$work/reset_tb.vvp" "$root/benches/reset_tb.sv" "$root/rtl/ab_sar.sv"

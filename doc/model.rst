@@ -39,17 +39,32 @@ corner being judged. The parameters are never committed.
      - Connects the four blocks to ``rtl/ab_sar.sv`` and the clock
      - None
 
-The balance ratio is the gm at which a transistor window ends at vref, divided by f x C. It is
-2 to 6% above 1 over the corners, because the switched capacitor's packets carry a little more
-than C x Vs and the replica mirror lags at each chop reversal. The model must carry it, or it
-would end a code or two below the transistor loop. The bench picks two codes about two codes
-either side of the expected balance, runs one bit period of the whole calibration core at each
-with the SAR's requests played from the bench, and reads vout minus vref where the strobe rises.
-The first code runs for two bit periods and its first window is discarded, because it still
-reads about 3 mV low.
-The line through the two windows gives the balance and the window gain. Read the window at the
-strobe, not at the window's end, because vout still moves by 5 to 15 mV after the dump, which
-is as much as half a code.
+The balance ratio is the gm at which a transistor window ends with vout at vg, divided by
+f x C. It lies a few percent above 1, because the switched capacitor's packets carry a little
+more than C x Vs and the replica mirror and the virtual ground lag at each chop reversal. The
+model must carry it, or it would end a code or two below the transistor loop.
+
+The bench finds the balance on the calibration core alone: the reference for vbp, the replica,
+the step, the switched capacitor, the integrator, the latch and the clock generator, with the
+SAR's requests played from the bench through the logic's own kit buffers. A bench sink sets the
+replica's tail in place of the mirror array, so the trim DAC and its wiring play no part. The
+two tails are those at which the replica's characterised gm is 0.94 and 1.10 times f x C. The
+deck runs four bit periods, one from the operating point, one at the low tail, one just after
+the step to the high tail and one settled there, and reads vout minus vg where each strobe
+rises. The line through the low and the settled high window gives the balance and the window
+gain.
+
+The bench stops with an error when a window reaches within 0.1 V of a rail or swings more
+than 0.45 V from vref, which is the integrator's linear swing, and when the balance lies
+outside the two tails' gm. The latch compares vout with vg, so vout minus vg is the window's
+charge over Cint exactly, whereas vout minus vref would also hold the integrator's offset.
+Read the window at the strobe, not at the window's end, because vout still moves by 5 to 15 mV
+after the dump, which is as much as half a code.
+
+The seven characterisation decks are in ``benches/model/``. Each begins with its defaults as
+``.param`` lines, which the bench replaces, and takes every other level from ``vdd``. To run one
+by hand, include the corner's header and netlist after its title line (a signoff run folder holds
+both, as ``header.spice`` and ``cells.spice``) and run it in ngspice from an empty folder.
 
 Running the model bench
 -----------------------
@@ -60,8 +75,8 @@ Build once with ``make rtl layout``, then run one corner at a time::
 
 The bench characterises the blocks, runs the model from a settled supply with en rising at
 0.5 us, then runs the transistor loop of the trim bench from the same start and compares the
-two codes. The transistor loop costs most of the run's CPU time, and the window deck, about 3
-CPU-minutes at tt, most of the rest. Any failed simulation or unread figure ends the bench with a non-zero exit.
+two codes. The transistor loop costs most of the run's CPU time. The bench needs the corner's
+temperature in ``SIGNOFF_TEMP`` and stops when it is missing. Any failed simulation or unread figure ends the bench with a non-zero exit.
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +97,16 @@ CPU-minutes at tt, most of the rest. Any failed simulation or unread figure ends
      - Worst DNL and INL of the DAC output over the 64 codes, endpoint LSB
    * - ``balance_ratio``, ``window_gain_mv_per_us``, ``latch_offset_mv``
      - The comparison model's parameters at the corner
+   * - ``tail_low_ua``, ``tail_high_ua``
+     - The bench sink's two tails, which bracket the balance
+   * - ``window_low_mv``, ``window_high_mv``
+     - vout minus vg at the strobe of the low and the settled high window
+   * - ``window_step_mv``
+     - The window just after the tail's step less the settled high window
+   * - ``window_start_mv``
+     - The window from the operating point less the low window
+   * - ``window_swing_mv``
+     - Largest distance of vout from vref inside the three windows read
 
 The long-ramp and linearity figures are for information and gate nothing.
 

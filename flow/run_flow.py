@@ -100,11 +100,6 @@ def main():
         if not os.environ.get(name):
             raise FlowError(f"{name} is not set")
 
-    # Read the netlist under sign-off, which the flow does not use
-    if os.environ.get("SIGNOFF_NETLIST"):
-        with open(os.environ["SIGNOFF_NETLIST"]) as handle:
-            handle.read(1)
-
     # Start from an empty work folder and an empty home
     shutil.rmtree(WORK, ignore_errors=True)
     home = os.path.join(WORK, "home")

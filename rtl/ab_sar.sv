@@ -1,6 +1,8 @@
 // ARKOSE-BIAS calibration sequencer and SAR
 
-module ab_sar (
+module ab_sar #(
+    parameter logic [3:0] SETTLE_PERIODS = 4'd3
+) (
     input  logic       clk_int,
     input  logic       en,
     input  logic       ref_ok,
@@ -18,7 +20,6 @@ module ab_sar (
 );
 
     localparam logic [5:0] FIRST_TRIAL = 6'b100000;
-    localparam logic [3:0] SETTLE_PERIODS = 4'd3;
     localparam logic [3:0] LAST_PERIOD = SETTLE_PERIODS + 4'd5;
 
     logic       reset_n_raw;
