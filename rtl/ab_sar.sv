@@ -1,7 +1,10 @@
 // ARKOSE-BIAS calibration sequencer and SAR
 
 module ab_sar #(
-    parameter logic [3:0] SETTLE_PERIODS = 4'd3
+    // Wait two bit periods after cal_en before the first decision. The window that starts one
+    // period after cal_en still clips at ss, -20 C, while the one after two reads within the
+    // period-to-period scatter of the settled windows (settling bench).
+    parameter logic [3:0] SETTLE_PERIODS = 4'd2
 ) (
     input  logic       clk_int,
     input  logic       en,
