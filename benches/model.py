@@ -21,8 +21,8 @@ ROUT_V = 0.65
 OUTPUT_V = 1.0
 
 # Bracket the balance by two replica tails whose gm lies this far from f x C
-# The bracket holds every balance that leaves the trimmed gm inside the specification's 8%,
-# and keeps each window's end within about 0.2 V of vg, well inside the integrator's swing.
+# The comparison's one-sign errors put the balance above f x C. The bracket reaches past the
+# specification's 8% on that side and keeps each window's end within about 0.2 V of vg.
 BRACKET = (0.94, 1.10)
 
 # Refuse a window that leaves the integrator's linear swing about vref or nears a rail
@@ -45,6 +45,7 @@ DECKS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "model")
 LONG_RUNS = [("ramp_10us", 10.0, None, 0.0), ("ramp_100us", 100.0, None, 0.0),
              ("ramp_1ms", 1000.0, None, 0.0), ("stall_above", 10.0, 0.005, 50.0),
              ("stall_below", 10.0, -0.005, 50.0)]
+
 
 def cpu_seconds():
     # Add up the CPU time of every simulation so far
