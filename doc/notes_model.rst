@@ -6,8 +6,12 @@ Model bench balance read through the DAC's wiring
    The windows now run on the calibration core alone, with a bench sink setting the replica's
    tail where its characterised gm is 0.94 and 1.10 times f x C. The bench stops when a window
    nears a rail or swings more than 0.45 V from vref, and when the balance lies outside the two
-   tails' gm. At tt the two windows read -101.4 mV and +51.0 mV and the balance is 1.046 times
-   f x C (model bench, tt, schematic).
+   tails' gm. At tt the two windows read -101.4 mV and +51.4 mV and the balance is 1.046 times
+   f x C, at ss_cold -99.2 mV and +33.1 mV with a balance of 1.060, and at ff_hot -98.2 mV and
+   +83.6 mV with a balance of 1.026 (model bench, schematic). The model's code matches the
+   transistor loop's at all three corners (29, 26 and 24).
+   With trim4 and trim5 swapped the bench now runs through at ss_cold and reads the model's
+   code 26 against the loop's 42.
 
 First windows after cal_en
    A wait of one bit period after cal_en was tried to save a sixth of the loop. The settling
