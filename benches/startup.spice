@@ -1,8 +1,9 @@
 ARKOSE-BIAS start-up from two supply ramps
 
-* Supplies: 10 us ramp, lock, drop, 20 us at 0 V, second 10 us ramp
-Vdda vdda 0 PWL(0 0 10u {vdd} 31u {vdd} 32u 0 52u 0 62u {vdd})
-Vddd vddd 0 PWL(0 0 10u {vdd} 31u {vdd} 32u 0 52u 0 62u {vdd})
+* Supplies: 10 us ramp, lock, drop, 10 us at 0 V, second 10 us ramp
+* Drop the supply at 28 us, which leaves the 3 us of readings after a lock at up to 25 us.
+Vdda vdda 0 PWL(0 0 10u {vdd} 28u {vdd} 29u 0 39u 0 49u {vdd})
+Vddd vddd 0 PWL(0 0 10u {vdd} 28u {vdd} 29u 0 39u 0 49u {vdd})
 Ven en vdda 0
 
 * Channel supply, apart from vdda
@@ -33,14 +34,14 @@ set xtrtol=3
 save v(vdda) v(lock) i(vdda) i(v.xloads.vm0) i(v.xloads.vm1) i(v.xloads.vm2) i(v.xloads.vm3)
 + i(v.xloads.vm4) i(v.xloads.vm5) i(v.xloads.vm6) i(v.xloads.vm7)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 2.5n 84u 0 2.5n uic
+tran 2.5n 67u 0 2.5n uic
 rusage all
 
-* Lock time from each ramp's start (0 and 52 us)
+* Lock time from each ramp's start (0 and 39 us)
 meas tran tlock1 when v(lock)=0.8 rise=1
 meas tran tlock2 when v(lock)=0.8 rise=2
 let lock1_us = tlock1 * 1e6
-let lock2_us = (tlock2 - 52u) * 1e6
+let lock2_us = (tlock2 - 39u) * 1e6
 echo "lock_us = $&lock1_us"
 echo "lock_us = $&lock2_us"
 
@@ -50,23 +51,33 @@ let t1 = tlock1 + 1u
 let t2 = tlock2 + 1u
 let t1w = t1 + 1u
 let t2w = t2 + 1u
+let t1e = t1 + 2u
+let t2e = t2 + 2u
+
+* Refuse the first ramp's readings if its lock leaves them no time before the supply drops
+let first_fits = t1e < 28u
+if first_fits = 0
+  echo "startup: the first lock leaves no 3 us of readings before the supply drops at 28 us"
+end
 foreach k 0 1 2 3 4 5 6 7
   meas tran ia avg i(v.xloads.vm$k) from=t1 to=t1w
   meas tran ib avg i(v.xloads.vm$k) from=t2 to=t2w
   let ia_ua = ia * 1e6
   let ib_ua = ib * 1e6
-  echo "iout_min_ua = $&ia_ua"
+  if first_fits = 1
+    echo "iout_min_ua = $&ia_ua"
+  end
   echo "iout_min_ua = $&ib_ua"
 end
 
 * Supply current over 2 us after each lock
-let t1e = t1 + 2u
-let t2e = t2 + 2u
 meas tran idd1 avg i(vdda) from=t1 to=t1e
 meas tran idd2 avg i(vdda) from=t2 to=t2e
 let idd1_ua = -idd1 * 1e6
 let idd2_ua = -idd2 * 1e6
-echo "idd_ua = $&idd1_ua"
+if first_fits = 1
+  echo "idd_ua = $&idd1_ua"
+end
 echo "idd_ua = $&idd2_ua"
 
 * Lock code of each search

@@ -1,6 +1,11 @@
 // ARKOSE-BIAS calibration sequencer and SAR
 
-module ab_sar (
+module ab_sar #(
+    // Wait two bit periods after cal_en before the first decision. The window that starts one
+    // period after cal_en still clips at ss, -20 C, while the one after two reads within the
+    // period-to-period scatter of the settled windows (settling bench).
+    parameter logic [3:0] SETTLE_PERIODS = 4'd2
+) (
     input  logic       clk_int,
     input  logic       en,
     input  logic       ref_ok,
@@ -18,7 +23,6 @@ module ab_sar (
 );
 
     localparam logic [5:0] FIRST_TRIAL = 6'b100000;
-    localparam logic [3:0] SETTLE_PERIODS = 4'd3;
     localparam logic [3:0] LAST_PERIOD = SETTLE_PERIODS + 4'd5;
 
     logic       reset_n_raw;

@@ -30,7 +30,7 @@ Vp1sb p1sb 0 PULSE({vdd} 0 22.5n 0.2n 0.2n 10n 100n)
 Vp2 p2 0 PULSE(0 {vdd} 35n 0.2n 0.2n 60n 100n)
 Vp2b p2b 0 PULSE({vdd} 0 35n 0.2n 0.2n 60n 100n)
 
-Xsc vdda 0 vtp vtn vinp vinn vg vref p1 p1b p1s p1sb p2 p2b ab_sc_resistor
+Xsc vdda 0 vtp vtn vinp vinn vg vref p1 p1b p1s p1sb p2 p2b 0 ab_sc_resistor
 
 * The switched capacitor's device alone, read as the trim bench reads it
 Vmeter_top meter_top 0 DC 0 AC 1
