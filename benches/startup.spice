@@ -54,7 +54,7 @@ let t2w = t2 + 1u
 let t1e = t1 + 2u
 let t2e = t2 + 2u
 
-* Refuse the first ramp's readings if its lock leaves them no time before the supply drops
+* Print no current at all if the first lock leaves its readings no time before the drop
 let first_fits = t1e < 28u
 if first_fits = 0
   echo "startup: the first lock leaves no 3 us of readings before the supply drops at 28 us"
@@ -66,8 +66,8 @@ foreach k 0 1 2 3 4 5 6 7
   let ib_ua = ib * 1e6
   if first_fits = 1
     echo "iout_min_ua = $&ia_ua"
+    echo "iout_min_ua = $&ib_ua"
   end
-  echo "iout_min_ua = $&ib_ua"
 end
 
 * Supply current over 2 us after each lock
@@ -77,8 +77,8 @@ let idd1_ua = -idd1 * 1e6
 let idd2_ua = -idd2 * 1e6
 if first_fits = 1
   echo "idd_ua = $&idd1_ua"
+  echo "idd_ua = $&idd2_ua"
 end
-echo "idd_ua = $&idd2_ua"
 
 * Lock code of each search
 let code1 = 0
