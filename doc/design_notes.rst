@@ -58,20 +58,25 @@ Replica output fold
    same bias at the three corners (replica_held bench, schematic).
 
 Two-stage integrator
-   The integrator OTA is a two-stage Miller amplifier that draws about 95 uA during the search,
-   where the architecture has a single stage of 20 uA. The virtual ground must follow the
+   The integrator OTA is a two-stage Miller amplifier with a 40 uA first stage. During the search
+   it draws about 27 uA more than the 95 uA of its first cut (bench supply at tt), where the
+   architecture has a single stage of 20 uA. The virtual ground must follow the
    replica's current, and the error it leaves at the end of each phi2 is a gain error of every
    packet that the chop cannot cancel (see "Packet gain error" below). The specification bounds
    supply current only when locked, and the amplifier is off after lock.
 
 Capacitor on the virtual ground
-   A 4 pF capacitor on vg brings the feedback factor with phi2 open close to its value with phi2
-   closed, so that one compensation holds 60 degrees of phase margin in both states.
+   A 16 pF capacitor from vg to vref brings the feedback factor with phi2 open close to its value
+   with phi2 closed, so that one compensation holds 60 degrees of phase margin in every state.
+   It sits on vref rather than ground, so that vref's kick from plate B's packets carries vg
+   with it instead of driving vout.
 
 Reset through a resistor
-   Reset shorts Cint through 10 kOhm, because a hard short puts 5 pF on the output of the two
-   stages, which then oscillate. The replica's current is dumped during reset as well, since
-   through that resistor it would leave gm x Vs x R on Cint.
+   Reset shorts Cint through 100 kOhm with two lvt diodes across it, because a hard short puts
+   the vg capacitor on the output of the two stages, which then oscillate. While rst is high the
+   switched capacitor sends plate A's phase 2 to vref instead of vg, so the 1.2 pF does not
+   load vg and vout together and no reset packet has to leave Cint. The replica's current is
+   dumped during reset as well, since through that resistor it would leave gm x Vs x R on Cint.
 
 Differential hold capacitor
    The replica's hold capacitor is one 0.2 pF MIM between vinp and vinn. With capacitors to
@@ -103,7 +108,8 @@ Phase durations
 
 Mirror swap
    The replica's two NMOS mirror devices, the channel's W = 2 um, L = 4 um pair, exchange the
-   roles of diode and output through four lvt drain switches below the fold. The SAR raises
+   roles of diode and output through four lvt drain switches below the fold. A unity-gain
+   buffer drives both gates, as the note on the buffered replica mirror below describes. The SAR raises
    swap at the phi1s of clock 9 and drops it at the phi1s of clock 0, inside the next reset, so
    the mirror runs + + - - against the chop's + - - + and both its gain error and its offset
    cancel. The two swap states differ in gm by up to 3.6% over mismatch samples, and their mean
@@ -111,9 +117,10 @@ Mirror swap
    bench takes gm as the mean of the two states.
 
 Shorter settling wait
-   The SAR waits three bit periods (4.8 us) after cal_en rises, not four. The windows of the
-   second and third settling periods at code 32 differ by 2.5 to 4 mV at tt, so the first
-   decision is biased by about 0.2%, and lock comes 1.6 us earlier.
+   The SAR waits two bit periods (3.2 us) after cal_en rises, not four. The window that starts
+   two periods after cal_en reads within 1.6 mV (tt) and 2.2 mV (ss_cold) of the settled
+   windows, as the note on the first windows after cal_en below gives, and lock comes 3.2 us
+   earlier than with four.
 
 Strobe on the falling clock edge
    The strobe is retimed by a kit flop on the falling edge of the bench clock in clock 15, 15 to
@@ -201,8 +208,8 @@ Slow replica mirror
    A replica mirror of W = 2 um and L = 4 um (4.8 ns) lost charge at each chop, about 1.2% of gm,
    and the first cut used a W = 1 um, L = 1 um mirror instead. That mirror was no copy of the
    channel's and gave about 5.8% sigma of gm, which the chop does not cancel. The replica now has
-   the channel's mirror with the swap described above. The lag remains, about 1.5% of gm in
-   one sign over the two reversals of a window, against 1.2% in the budget.
+   the channel's mirror with the swap described above. That mirror's lag, 1.38% of gm at tt in
+   one sign over the two reversals of a window, is now cut to 0.56% by the gate buffer.
 
 Replica offset current
    A narrow fold sink scaled its current by 1.7 and gave an offset current as large as the signal.
@@ -392,29 +399,14 @@ Ripple bench read integration ringing
    of the bias path predicts.
 
 
-Integrator reset state has little phase margin
-   In reset, with Cint shorted through its 10 kOhm resistor and phi2 closed, the integrator's
-   loop has 31 degrees of phase margin at tt, 54 at ss_cold, 17.5 at ff_hot, 19.7 at ff, 85 C
-   and 1.6 V and 20.0 with the passives low at tt (integrator_loop bench, which prints it for
-   information, at commit dae8164 and in the crossing record, schematic). An earlier version of
-   this note gave 1 degree at ff, 85 C and 1.6 V, which no kept run shows. The row on stability
-   reads the integrating and hold states, which keep 62 degrees or more. The whole loop still
-   locks at ff_hot and at the crossings, but the reset state is not yet shown stable with the
-   margin of the other two, and it stays open in the pending list.
-
-   The resistor sets the margin. Between vout and vg it makes a pole and a zero 14 times apart
-   (Cint against Cint plus vg's 5.2 pF), and crossover at about 27 MHz falls between them. A
-   sweep of its length on a copy of commit dae8164, on the same bench at tt, ss_cold, ff_hot
-   and the four crossings (schematic, not kept), gave a worst margin of 33 degrees at about
-   23 kOhm, 46 at 47 kOhm, 54 at 93 kOhm and 58 at 187 kOhm, always at ff_hot. A larger resistor
-   cannot stay, because the phases run through reset, and the charge of the last reset packet
-   must leave Cint through it in the 80 ns from that packet's phi2 to the window's opening.
-   R x Cint is 4 ns today and 37 ns at 93 kOhm, which would leave about a tenth of the packet's
-   120 mV kick on vout as the window opens. Stopping the phases in the last reset clock would
-   give the packet 180 ns and allow about 47 kOhm, for a worst margin near 46 degrees with phi2
-   closed and 53 with it open (the same sweep). That change to the sequence is not built,
-   because the plan keeps the phases running through reset so that the step reaches its
-   periodic steady state before the window.
+Integrator reset state had little phase margin
+   In reset, with Cint shorted through its 10 kOhm resistor and phi2 closed onto vg, the
+   integrator's loop kept 31 degrees of phase margin at tt, 17.5 at ff_hot and 19.7 at ff, 85 C
+   and 1.6 V (integrator_loop bench at commit dae8164, schematic). The resistor made a pole and
+   a zero 14 times apart, and crossover fell between them. Phase 2 now takes plate A to vref
+   while rst is high, and the resistor grew to 100 kOhm, as the note on the reset of the
+   integrator below explains. The bench prints every state under pm_deg, and the worst is now
+   69.7 degrees at tt, 71.6 at ss_cold and 65.3 at ff_hot.
 
 Replica output floats after lock
    After lock the integrator is off and the replica's output still carries gm times the step
