@@ -4,8 +4,10 @@ Design review findings
 The plan of ARKOSE-BIAS was reviewed before design work began, by readers who had only the
 specification and the plan. Each finding below names the failing case that was worked through,
 its severity, the fix that the plan now carries, and the test or run that covers it. The last
-column says whether that test exists in the project today. Every test named here exists. Where
-its target is still missed, the miss stands in signoff/pending with its best figure.
+column says whether that test exists in the project today. Every test named here exists,
+except those of findings 47, 50 and 51, which belong to the background recalibration mode and
+come with it. Where a target is still missed, the miss stands in signoff/pending with its best
+figure.
 
 .. list-table::
    :header-rows: 1
@@ -291,4 +293,132 @@ follow the same columns.
      - Serious
      - As 31
      - CI's time on 8 cores and each bench's longest run, in the README
+     - exists
+   * - 39
+     - The comparator balanced 2 to 6% above f x C, always high and most when cold, from the
+       replica mirror's lag, the virtual-ground lag, compression and plate A's parasitic
+     - Serious
+     - Buffered replica mirror (lag 1.38% to 0.56% at tt), faster integrator OTA (vg lag 0.86%
+       to 0.23% at tt), phase 2 held off while phase 1s is on; compression and plate A kept as
+       budgeted one-sign terms
+     - gm_trimmed at the three corners; make crossings-trim; make budget (vg_lag, mirror_lag,
+       compression, plate_parasitic decks); the budget table in the design notes
+     - exists; the 2% target stays pending
+   * - 40
+     - The integrator OTA's input offset reached the decision, because the latch compared vout
+       with vref (1 to 1.5% of gm at one sigma)
+     - Serious
+     - The latch compares vout with vg
+     - gm_trimmed_mismatch (10 tt samples); make samples-corners for the same samples at
+       ss_cold and ff_hot
+     - exists
+   * - 41
+     - The model bench characterised the comparison through the DAC's top-level wiring, and
+       with a DAC fault its windows clipped and the bench crashed at ss_cold
+     - Serious (bench)
+     - The windows run on the calibration core alone with a bench sink at two tail currents,
+       and the bench refuses a clipped window or a balance outside the bracket
+     - model_agreement at the three corners; tests of the bracket and window checks in
+       tests/test_model.py
+     - exists; the top-level bit swap was caught at the three corners on patched copies and is
+       retired in favour of the DAC slip of finding 42
+   * - 42
+     - Both circuit faults reran the model bench with its transistor loop at three corners,
+       1,164 s of a CI run
+     - Serious (cost)
+     - The swapped latch is aimed at function_tt, and a DAC bit of fifteen units at dac_sweep
+       with the project's dac_dnl row
+     - The faults stage of CI
+     - exists
+   * - 43
+     - gm_trimmed_stretch missed at ss_cold without a pending row, and the README said every
+       row was met
+     - Moderate
+     - A pending row while the stretch row misses anywhere, and the README reworded
+     - The pending list
+     - exists
+   * - 44
+     - The integrator's reset state kept 31 degrees at tt and 17.5 at ff_hot, printed apart
+       from the row's figure
+     - Moderate
+     - Phase 2 off vg while reset is held, a 100 kOhm reset resistor with clamps, and every
+       state printed under pm_deg
+     - integrator_stability
+     - exists
+   * - 45
+     - The logic, reset and flow commands read the netlist, the model bench defaulted its
+       temperature, records were made with local changes, and the ref_ok trip was misquoted
+     - Minor
+     - The reads are removed, SIGNOFF_TEMP is required, record targets refuse a tree with local
+       changes, and the trip is quoted against each corner's own core current
+     - logic, reset, flow and model benches; make clean-tree before every record
+     - exists
+   * - 46
+     - The pending list measured CI against 45 minutes, where the specification aims at 30 and
+       a 2-core machine cuts CI at 120
+     - Moderate (schedule)
+     - The target is 30 minutes and about 150 CPU-minutes
+     - CI's time on a clean clone, in the README and the pending list
+     - exists; the target stays pending
+   * - 47
+     - A loss of ref_ok during a background check would reset the SAR and walk the channels
+       through trial codes
+     - Serious
+     - Comes with the background recalibration mode
+     - The recal run with a short vdda dip
+     - comes with background recalibration
+   * - 48
+     - A 0.3% virtual-ground lag needs about 1.6 GHz, which cannot keep 60 degrees in reset
+     - Serious
+     - Phase 2 off vg in reset, a lag target of 0.6%, reached at 0.23% with the OTA near 1 GHz
+       and 16 pF from vg to vref
+     - integrator_stability in all four states; the vg_lag deck
+     - exists
+   * - 49
+     - With the latch on vg, the preamplifier's turn-on charge and the StrongARM's kickback
+       would land on the summing node
+     - Serious
+     - The preamplifier runs on cal_en with a cascoded pair, and reset clears its start-up
+       charge before the first window
+     - The latch bench with the integrator attached; gm_trimmed
+     - exists
+   * - 50
+     - A recal bench with a short interval reads the checks' current at its own duty
+     - Serious (bench)
+     - Comes with the background recalibration mode
+     - The recal run
+     - comes with background recalibration
+   * - 51
+     - The CPU budget does not close once a recal run is counted
+     - Serious (cost)
+     - Comes with the background recalibration mode
+     - CI's CPU time
+     - comes with background recalibration
+   * - 52
+     - A fresh clone's make test stopped with no pytest
+     - Moderate
+     - make test sets up its own virtual environment under build/, and CI calls it
+     - make test on a fresh clone
+     - exists
+   * - 53
+     - The trim loop stopped at a fixed 18.5 us, leaving no margin for a late lock
+     - Moderate (bench)
+     - The loop pauses at lock and runs 2 us more, up to 40 us
+     - trim at the corners, the crossings and the samples
+     - exists
+   * - 54
+     - The held deck took the phases from the operating point, and in one sample printed gm =
+       295 uS
+     - Serious (bench)
+     - Every phase switch and the replica's steering are forced open in the held deck, which
+       refuses swap states more than 10% apart or a capacitance more than 3% from a copy of the
+       device
+     - trim at the corners and samples; tests of the refusal in tests/test_measure.py
+     - exists
+   * - 55
+     - A trim loop spent about 680 accepted points per microsecond after lock, and the settling
+       wait was a third of the search
+     - Moderate (cost)
+     - The settling bench sets the wait at two bit periods, and each loop ends 2 us after lock
+     - make settling; CI's CPU time
      - exists
