@@ -106,7 +106,7 @@ Raise en with vdda up, or tie it to vdda. The reference starts by itself, and it
 releases the SAR once the core current passes the trip of its current check and vdda less a copy
 of the channel's tail-bias diode leaves enough headroom for the outputs. The current check trips
 at 21 to 32% of each corner's core current, where the plan asks for half, as the last section
-says. The SAR then waits three bit periods of 1.6 us for the calibration blocks to settle and
+says. The SAR then waits two bit periods of 1.6 us for the calibration blocks to settle and
 decides one bit in each following period. Each decision integrates the difference between the replica's current and the switched
 capacitor's current over 12 clock periods, with the step chopped so that offsets cancel. After
 the sixth bit a half-LSB unit rounds the code, lock rises and the outputs keep their current.

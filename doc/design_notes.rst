@@ -455,3 +455,287 @@ Replica deck lost its vectors
    straight and swapped. A vector made with ``let`` after the first belongs to that analysis's
    plot, and it could no longer be read once the second had made its own. The deck now copies
    the first figure into a variable with ``set`` before the second analysis and prints both.
+
+Comparison accuracy and bench repairs
+-------------------------------------
+
+Virtual-ground lag
+   The virtual ground lags the replica's current by I / (2 pi fu Cint), where fu is the OTA's
+   own unity-gain frequency, so every packet carries C x (Vs + lag) and the loop trims gm high
+   by f C / (2 pi fu Cint). With the first stage at 10 uA (gm1 of 78 uS at tt) the vg_lag deck
+   of the budget configuration read 0.86% at tt and 1.20% at ss_cold (schematic, integrator of
+   commit 743f42d). The first stage now runs 40 uA into a W = 120 um pair (about 300 uS), the
+   OTA's unity-gain frequency is about 1 GHz, and the same deck reads 0.23%
+   at tt and ss_cold. Cint stays 0.4 pF, so a 1% gm error still gives about 14 mV at the latch.
+   A larger Cint would have needed less bandwidth, but 0.55 pF already leaves under 9 mV per 1%
+   at -20 C.
+
+   Doubling the pair's width together with its current bought no bandwidth. Its drain
+   capacitance lands on the second stage's gate and pulled the second pole down, so the loop
+   lost 11 degrees at ff_hot for the same fu.
+
+Capacitor on the virtual ground
+   The loop's crossover is the feedback factor Cint / (Cint + Cvg) times fu, and it must stay
+   well below the second stage's pole (31 to 38 MHz in hold). With fu raised, Cvg grew from
+   4 pF to 16 pF (90 um square). Returned to ground, a 16 pF Cvg railed the integrator. Plate B's
+   packet kicks vref, and the OTA drove vout 40 times as far to make vg follow, so vout swung
+   430 mV within each phase 2 at tt and came within 0.15 V of ground. vref's drift after cal_en railed the first
+   window in the same way. Cvg now sits between vg and vref. The OTA sees only the voltage
+   across it, so the feedback factor is unchanged, and vref's movements carry vg with them.
+
+Reset of the integrator
+   In reset, with Cint shorted through 10 kOhm, the loop kept only 31 degrees at tt and 17.5 at
+   ff_hot. The resistor makes a pole and a zero in the feedback factor, and crossover fell
+   between them. Two changes fix it. The switched capacitor now sends plate A's phase 2 to vref
+   while rst is high, so the 1.2 pF no longer lands on vg and vout together in reset, and phase 1
+   still recharges both plates every period. With no reset packet left to clear, the resistor
+   could grow to 100 kOhm, which puts the zero a decade below crossover. Cint then empties with
+   a 40 ns time constant, under 0.1% of its charge in the 300 ns of reset.
+
+   A 100 kOhm resistor alone cannot pull back a vg that a clipped window or a cold start has
+   left far off, since it must then discharge the 16 pF on vg, a 1.6 us time constant. Two
+   lvt diodes across the resistor take over beyond a few hundred mV, and a vg that started at
+   1.66 V came back within 200 ns of the first reset. Near balance they are off.
+
+   The integrator_loop bench now prints every state under pm_deg: phase 2 closed onto vg,
+   phase 2 open (hold, which phase 1 is too, seen from vg), and reset with phase 2 closed onto
+   vref and open. The worst is 69.7 degrees at tt, 71.6 at ss_cold and 65.3 at ff_hot, and
+   72.6, 64.3, 74.1 and 63.6 degrees at the crossings ss_cold_2v0, ff_hot_1v6,
+   tt_passives_high and tt_passives_low (schematic). The latch is now the bench's load in place
+   of a 10 fF capacitor.
+
+Latch on the running integrator
+   The latch bench drives the latch from the integrator with its OTA running. Each decision
+   resets Cint, puts a known charge on vg from the replica's input, and strobes. At tt the
+   latch makes every 1 mV decision right and resolves in 0.4 ns. The strobe's kickback moves
+   vout - vg by under 5 uV (about 2 aC on the summing node), because the preamplifier's cascoded
+   pair shields both inputs. The preamplifier's start leaves about 17 fC on the summing node
+   (44 mV on Cint). The search and every check start the preamplifier with cal_en, which also
+   starts reset, so that charge is cleared before the first window. Opening the reset switch
+   leaves 4.3 mV on vout - vg, a one-sign offset of the comparison of about 0.3% of gm, which
+   the bench cancels before its 1 mV decisions.
+
+Whole loop after the lag fix
+   The trim bench at tt (schematic, no mismatch) still locks at code 29 with the held gm 4.73%
+   above f x C, as with the integrator of commit 743f42d, because the held gm depends on the
+   code alone. The windows near balance did not move the way the lag deck predicts. At codes 28,
+   29 and 30 they read -25.4, -15.1 and +8.2 mV, against -14.1, -6.2 and +21.4 mV with the old
+   integrator, so the balance, interpolated between codes 29 and 30, moved from 29.2 to 29.7,
+   about 1% of gm higher. The lag deck with Cint flipped as in the loop reads 0.21% against
+   0.84%, and its packet charge over replica charge fell by 1.4%, which should have moved the
+   balance about 1.4% lower. The trim bench's own packet ratio fell by about 0.9%. The cause of
+   the difference is not found yet, so the lag fix is not yet shown to lower the trimmed gm.
+
+Replica mirror lag measured
+   The replica's W = 2 um, L = 4 um mirror loses 1.38% of the window's charge at the two chop
+   reversals at tt, 1.27% at ss_cold and 1.50% at ff_hot, against the settled current of each
+   segment (mirror_lag bench, schematic, 38 mV step, ideal virtual ground at the vref level). Its
+   mirror node settles to 63% in 6.4 ns at tt and 5.8 ns at ss_cold, and each reversal costs the
+   charge of an ideal step delayed by about 4.1 ns. The lag loses charge in one sign, so the loop
+   trims gm high by the same fraction. The swap at clock 9 gains 0.19 to 0.32% back in the
+   opposite sign. The lag stays in the budget as a one-sign term until the replica gets a fast
+   mirror that still copies the channel's gm.
+
+Short mirrors shift the replica from the channel
+   Shorter mirrors of the same Vgs cut the lag to 0.42 to 0.56% with 63% times of 1.2 to 1.9 ns
+   (W = 0.42 um to 0.7 um, L = 0.5 um to 1 um, mirror_lag bench at tt, ss_cold and ff_hot). They
+   miss the 0.4% target, and they move the replica's small-signal gm from the channel's by -1.5
+   to +0.6% over the corners, against +0.28% (tt), +0.33% (ss_cold) and +1.36% (ff_hot) with
+   the channel's own mirror. The cause
+   is the short device's larger output conductance: the mirror's output drain sits about 0.17 V
+   below its diode, as in the channel, so the systematic mirror gain differs from the channel's
+   and the swap does not cancel it. The diode-side drain also moves by -8 to +51 mV from the
+   channel's. No short mirror was kept, and the replica now keeps the channel's devices with a
+   gate buffer (below).
+
+Lag floor of the pair
+   With a minimum-size mirror and its wire loads removed, a scratch copy of the mirror_lag deck
+   at tt still lost about 0.35% at the two reversals (probe only, not a design). This share
+   comes from the pair's own gate-to-drain charge and the fold's regulation, not from the
+   mirror, so a 0.4% target for the whole replica leaves almost nothing for the mirror itself.
+   You should budget the replica's lag against this floor.
+
+Fold level off the channel's output
+   The replica's fold node, the output-side drain of the pair, sits 20 mV above the channel's
+   output at tt, 76 mV above at ss_cold and 42 mV below at ff_hot (mirror_lag bench, channel in
+   unity feedback at a 0.40 V common mode). The regulated cascode sets the fold at one Vgs of the
+   boost device, which follows the corner, while the channel's output follows its input. The
+   replica's gm still stays within 0.33% of the channel's at all three corners, because the
+   pair's output conductance is small. The diode side stays within 2 mV.
+
+Compression kept in the budget
+   The chord gm between the two chop states falls below the small-signal gm by 0.67% (36 mV step)
+   to 0.83% (40 mV) at tt, 0.94 to 1.15% at ss_cold and 0.51 to 0.62% at ff_hot (compression
+   bench, schematic). The term has one sign and follows the pair's inversion level, so it is kept
+   as a budgeted term. A 20 mV step would cut it by four but halve the window's signal per 1%
+   against the latch's offset.
+
+Plate A parasitic kept in the budget
+   The packets' chop difference exceeds the device's C times the difference of Vs by 0.38% at tt,
+   0.42% at ss_cold and 0.34% at ff_hot, an effective 7 to 11 fF on plate A (plate_parasitic
+   bench, schematic, ideal taps). The trim bench reads the device's plate-to-plate capacitance
+   alone, so the term shows as a one-sign gm error and is kept in the budget. Holding plate A at
+   the middle tap in phase 1 and chopping plate B alone would take it out, since plate A's swing
+   then no longer follows the chop. Plate B's taps would then move to 0.36 and 0.44 V to keep
+   the 40 mV step. That change belongs to the switched capacitor cell and was
+   not tried.
+
+Buffered replica mirror
+   The replica keeps the channel's W = 2 um, L = 4 um mirror devices and drives both gates from a
+   unity-gain buffer, a pfet_01v8_lvt pair of W = 10 um, L = 1.5 um on 2.4 uA from two copies of
+   vbp, with its feedback device on the gates. The diode side's drain therefore sits at the gates'
+   level, as in the channel's diode, and the swap still exchanges the two devices once a window.
+   A series 0.3 pF and 30 kOhm from the diode side's drain to the gates damps the loop, with the
+   resistor on the gates' side. On the drain's side its own capacitance cost 0.03% more lag at
+   tt. The table gives the mirror_lag bench (schematic) with this mirror.
+
+   ========  ===========  ===============  ============  =============  ===============
+   Corner    Lag (%)      Diode side (mV)  gm match (%)  Overshoot (%)  Gates (%)
+   ========  ===========  ===============  ============  =============  ===============
+   tt        0.56         -2.2             +0.27         8.1            13.0
+   ss_cold   0.51         -2.1             +0.32         6.1            10.9
+   ff_hot    0.69         -3.4             +1.35         7.4            14.1
+   ========  ===========  ===============  ============  =============  ===============
+
+   The lag was 1.38%, 1.27% and 1.50% with the diode-connected mirror. Overshoot is the replica's
+   output current at the two chop reversals against its step, and the gate overshoot is the gates'
+   own at the first reversal. The buffer draws 2.4 uA at tt, 1.9 uA at ss_cold and 3.0 uA at
+   ff_hot (the deck's operating point). The ff_hot gm match of +1.35% was already +1.36% with the
+   diode-connected mirror, so it does not come from the buffer. At ff_hot the bench channel's own
+   gm moves from 9.79 uS to 10.30 uS as its common mode goes from 0.36 V to 0.44 V, while the
+   replica's stays at 10.25 uS, so the match reads +4.6% at 0.36 V and -0.5% at 0.44 V (scratch
+   copies of the mirror_lag deck at ff_hot). The ff_hot figure therefore depends on where the
+   bench holds the channel, and the cause of the channel's slope is still open.
+
+Buffer offset
+   The buffer's offset moves the diode side's drain against the gates and carries no current,
+   because the damping capacitor blocks DC. Both mirror devices take the diode role with the
+   same drain level, so the swap does not cancel this term. It costs 0.0077% of gm per mV of
+   offset at tt (mirror_lag bench with 10 mV forced each way, +0.20% and +0.34% against +0.27%).
+   No mismatch samples of the buffer were run.
+
+Remaining lag of the buffered mirror
+   More buffer current does not lower the lag. With 3.6 uA, or with the damping resistor from
+   15 to 60 kOhm, the lag stayed at 0.58% at tt while the overshoot changed (resistor on the
+   drain's side). Each reversal moves
+   the diode side's drain with the gates by about 30 mV, and the pair's signal current charges
+   that node's own capacitance. An extra 10 fF there added 0.11% of lag, so the node holds about
+   20 fF of effective load (pair drain, swap switches, wire, buffer input, damping resistor).
+   Together with the pair's floor of about 0.35%, this sets the 0.51 to 0.69%. The drain must
+   follow the gates for the replica's gm to match the channel's, so holding it still is no way
+   out. A servo that held it at a copy of the diode level moved the replica's gm by +1.0% at tt
+   and oscillated.
+
+Trim loop with the buffered mirror
+   The whole loop at tt locks at code 28 with a gm error of +3.07% (trim bench, tt, no mismatch
+   samples, schematic). Its six windows read +60.6, -211.1, -74.4, -5.8, +29.9 and +12.0 mV at
+   trial codes 32, 16, 24, 28, 30 and 29, so the balance lies between codes 28 and 29, about a
+   third of the way up by interpolation. The same run with the diode-connected mirror locks at
+   code 29 with +4.73%, its windows reading +46.9, -219.9, -86.2, -16.2, +13.6 and -5.7 mV and
+   its balance lying between codes 29 and 30. The buffer thus moves the balance down by about one
+   code. The held replica balances at code 26.65 with a gm error of -0.29% at the held code 26
+   (replica_held bench, tt) with either mirror, since the buffer moves no DC level.
+
+Level-shifted followers drift over the corners
+   A PMOS follower up and an NMOS follower down (pfet_01v8_lvt W = 0.84 um, L = 1 um on 0.77 uA,
+   nfet_01v8_lvt W = 4 um, L = 0.5 um on 1.9 uA) held the diode side's drain within 3 mV of the
+   channel's diode at tt but 94 mV above it at ff_hot (mirror_lag bench, schematic). The pfet's
+   Vsg in strong inversion and the nfet's Vgs with its body at vss do not track over process and
+   temperature, and the pair also left the loop undamped (19.6% lag at tt). The fix is a PMOS pair
+   in unity gain from the drain to the gates, whose level error is its offset alone: the drain
+   now sits within 2.1 to 3.4 mV of the channel's diode at tt, ss_cold and ff_hot.
+
+Amplifier against a copy of the diode level
+   A PMOS pair comparing the drain with the sink bias's diode, with a diode-connected load on the
+   gates, held the drain 35 mV high at tt and 62 mV high at ss_cold and moved the replica's gm
+   by -1.1 to -1.5% (mirror_lag bench). Its tail, a vbp copy of W = 8 um, came to 2.0 uA rather
+   than twice the load's 1.2 uA, so the pair ran unbalanced. The unity-gain pair above needs no
+   reference and no current ratio.
+
+Undamped buffer loop rings
+   The unity-gain buffer alone rang: the replica's output overshot by 44% at the chop reversals
+   and the gates by 81% at tt, with a 600 kOhm damping resistor, and oscillated without one. The
+   diode side's drain is a small integrating node of about 20 fF, and behind the buffer's 20 uS
+   sit about 90 fF of gates, so the loop has two poles and little damping. The fix is a series 30 kOhm
+   and 0.3 pF from the drain to the gates, which brings the overshoot to 6.1 to 8.1% over the
+   corners.
+
+Bare damping resistor moves the gm
+   A 50 to 150 kOhm resistor alone from the drain to the gates damped the loop (11 to 25%
+   overshoot) but moved the replica's gm from the channel's to -0.2 to -0.9% at tt. The buffer's
+   finite gain leaves a small signal across the resistor, and its current is lost from the
+   mirror's gain. A series 0.3 pF capacitor blocks it at low frequency, which restores the gm
+   match to +0.27% and lowers the lag from 0.9% to 0.6%, since the network no longer loads the
+   drain between reversals.
+
+Servo on the drain breaks the gm match
+   Holding the diode side's drain at a copy of the diode level (an ioutr copy into a W = 1 um,
+   L = 4 um diode) with the buffer's full gain would keep that node still at the reversals, but
+   the loop oscillated with the same damping and the replica's gm moved by +1.0% at tt, because
+   the drain no longer follows the gates as the channel's diode does. It was not kept. The lag
+   that remains (0.51 to 0.69%) comes from the drain's own capacitance and the pair's floor.
+
+Model bench balance read through the DAC's wiring
+   The model bench found the comparison's balance from two windows of the whole top level at
+   codes picked about a fixed guess of 1.04 times f x C, and took their gm from the DAC cell's
+   own table. With trim4 and trim5 swapped at the top level, both windows clipped and the
+   window gain came out negative at ss_cold, so the bench stopped and the fault went uncaught.
+   The windows now run on the calibration core alone, with a bench sink setting the replica's
+   tail where its characterised gm is 0.94 and 1.10 times f x C. The bench stops when a window
+   nears a rail or swings more than 0.45 V from vref, and when the balance lies outside the two
+   tails' gm. At tt the two windows read -101.4 mV and +51.4 mV and the balance is 1.046 times
+   f x C, at ss_cold -99.2 mV and +33.1 mV with a balance of 1.060, and at ff_hot -98.2 mV and
+   +83.6 mV with a balance of 1.026 (model bench, schematic). The model's code matches the
+   transistor loop's at all three corners (29, 26 and 24).
+   With trim4 and trim5 swapped the bench now runs through at ss_cold and reads the model's
+   code 26 against the loop's 42.
+
+First windows after cal_en
+   A wait of one bit period after cal_en was tried to save a sixth of the loop. The settling
+   bench holds the first trial code for eight periods and reads each window's vout minus vg at
+   its strobe. The window that starts one period after cal_en read 46 mV above the settled
+   windows at tt and clipped at ss_cold (vout reached 8 mV, 351 mV above the settled reading),
+   and the window of period 0 clipped at both corners. The window that starts two periods after
+   cal_en read within 1.6 mV (tt) and 2.2 mV (ss_cold) of the mean of the last four, against a
+   period-to-period scatter of 10.6 mV and 22.0 mV among those four. The SAR now waits two bit
+   periods, which brings each search 1.6 us earlier (settling bench, tt and ss_cold, schematic).
+
+Phase 2 closed over the held gates
+   In the tt mismatch sample 7 of CI at commit f596d75, which locked at +7.76%, the smallest
+   packet carried 0.795 of C x Vs. It was the seventh packet of the last deciding window, the
+   first after the mirror swap, and five more packets of that run read 0.81 to 0.89 (trim bench
+   rerun alone with that sample's seed, schematic). In each of them phase 2 rose about 1.9 ns
+   before phase 1s fell, so the plates were already on vref and vg while the replica's gates
+   still sampled them. A probe run of the same chip with the clock generator's nodes saved shows
+   why: the copy latch at the end of the delay line, two kit NAND gates with both inputs idle,
+   flipped within one 0.65 ns time step as phase 1s's end began, and phase 2 started at once.
+   Nothing in the circuit drives that flip, so it is the simulator's Newton step landing in the
+   latch's other state at xtrtol 3. It also happened in the nominal tt loop with the faster
+   integrator, in 4 of 134 periods. Phase 2's gate now also waits for phase 1s's own driver to
+   fall, so a flipped latch can only start phase 2 early after phase 1s has opened. A first
+   interlock on phase 1s's gate signal still let phase 2 rise 0.4 ns before phase 1s fell.
+
+Trim loop stopped at a fixed time
+   The trim loop ran to a fixed 18.5 us, and a chip whose search ends late failed the bench for
+   want of settling time after lock. The loop now pauses when lock rises, runs 2 us more for the
+   settling and the sentinel reading, and stops at 40 us if lock never comes. A startup bench
+   that paused and resumed its transient in the same way made d_cosim report that its time ran
+   behind the simulator's after the resume, so the startup bench keeps one fixed transient.
+   Its supply now drops at 28 us and stays off for 10 us, not 20.
+
+Held deck took the phases from the operating point
+   The held deck left the clock generator's outputs to the operating point, which in one sample
+   put phase 2 and the replica's steering to vg on together, and the deck read gm = 295 uS. The
+   deck now forces every phase switch open and the steering onto its dump, and the bench refuses
+   a held gm whose two swap states differ by more than 10% or a capacitance more than 3% from a
+   copy of the device alone. The mirror's gain mismatch gives up to about 3% between the swap
+   states over samples.
+
+vref dragged by the virtual ground at start
+   With the vg capacitor returned to vref, the first loop with the faster integrator locked at
+   code 32 at ss_cold, 16.3% above f x C, while tt and ff_hot locked at 28 and 24 (trim bench,
+   schematic). Its first deciding window read -38.6 mV where code 32 should give about +200 mV.
+   vg idled 65 mV from vref while cal_en was low, and when cal_en rose the OTA railed vout and
+   pulled vg, and vref with it through the 16 pF, for about 4 us at tt and 6 us at ss_cold,
+   which ran into the first deciding window after the two-period wait. Two minimum switches now
+   hold vg and vout on vref while cal_en is low.
