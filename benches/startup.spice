@@ -55,7 +55,7 @@ let t1e = t1 + 2u
 let t2e = t2 + 2u
 
 * Print no current at all if the first lock leaves its readings no time before the drop
-let first_fits = t1e < 28u
+let first_fits = t1e lt 28u
 if first_fits = 0
   echo "startup: the first lock leaves no 3 us of readings before the supply drops at 28 us"
 end
