@@ -59,6 +59,7 @@ clean:
 RECORDS := benches/records
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_cold,ss_cold_2v0,ff_hot_1v6,ff_hot,tt_passives_high,tt_passives_low,ff_hot_passives_high
+CROSSING_JOBS ?= 4
 BLOCK_BENCHES := ref_startup dac_sweep array_headroom integrator_loop cal_enable replica_held ripple_ac headroom_trip
 RECORD_HEADER = echo "Recorded by make $@ at commit $$(git rev-parse --short HEAD)"
 
@@ -77,7 +78,7 @@ crossings: rtl layout clean-tree
 # Run the whole trim loop at the corners and crossings
 crossings-trim: rtl layout clean-tree
 	@mkdir -p $(RECORDS)
-	{ $(RECORD_HEADER); signoff sim $(CROSSINGS) trim --corner $(CROSSING_CORNERS),tt --samples 0 -j 4 --out build/crossings_trim 2>&1; } | tee $(RECORDS)/crossings_trim.txt
+	{ $(RECORD_HEADER); signoff sim $(CROSSINGS) trim --corner $(CROSSING_CORNERS),tt --samples 0 -j $(CROSSING_JOBS) --out build/crossings_trim 2>&1; } | tee $(RECORDS)/crossings_trim.txt
 
 # Trim the ten mismatch samples at ss_cold and ff_hot
 samples-corners: rtl layout clean-tree

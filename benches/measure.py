@@ -334,3 +334,17 @@ def common_mode_range(levels, worst_pairs, low, high, centre):
     while last < len(levels) - 1 and inside[last + 1]:
         last += 1
     return levels[first], levels[last]
+
+
+def read_before(time, signal, reference, spans, events, lead):
+    # Read signal less reference a lead before the first event after each span's end
+    results = []
+    for start, end in spans:
+        later = [instant for instant in events if instant > end]
+        if not later:
+            raise MeasureError(f"no event follows the span ending at {end:.4g} s")
+        if later[0] - lead < end:
+            raise MeasureError(f"the event at {later[0]:.4g} s comes within the lead of the span's end")
+        read = later[0] - lead
+        results.append(value_at(time, signal, read) - value_at(time, reference, read))
+    return results

@@ -5,9 +5,10 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (MeasureError, code_at, crossings, fill_deck, first_rise, gm_error_pct, held_logic,
-                     largest_difference, largest_excursion, packet_ratios, read_blocks, read_figures,
-                     read_wrdata, swap_and_capacitance, unity_gain, value_at, windows, common_mode_range)
+from measure import (MeasureError, code_at, common_mode_range, crossings, fill_deck, first_rise,
+                     gm_error_pct, held_logic, largest_difference, largest_excursion, packet_ratios,
+                     read_before, read_blocks, read_figures, read_wrdata, swap_and_capacitance,
+                     unity_gain, value_at, windows)
 
 CLOCK_HZ = 10e6
 STEP_NS = float(os.environ.get("TRIM_STEP_NS", "2.5"))
@@ -15,6 +16,7 @@ EN_RISE_US = 0.5
 SETTLE_AFTER_LOCK_US = 1.5
 SENTINEL_WINDOW_US = 0.2
 SENTINEL_LIMIT_MV = 0.2
+STROBE_LEAD_NS = 1.0
 CHANNELS = 8
 DECIDED_BITS = 6
 
@@ -25,7 +27,7 @@ SENTINELS = ["v(xdut.ioutr)"] + [f"v(iout{k})" for k in range(CHANNELS)]
 
 LOOP_VECTORS = ["v(lock)", "v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)", "v(trim4)", "v(trim5)",
                 "v(xdut.vout)", "v(xdut.vg)", "v(xdut.vref)", "v(xdut.p1s)", "v(xdut.p2)", "v(xdut.rst)",
-                "v(xdut.dump)", "v(xdut.xsc.platea)", "v(xdut.xsc.plateb)",
+                "v(xdut.dump)", "v(xdut.strobe)", "v(xdut.xsc.platea)", "v(xdut.xsc.plateb)",
                 "v(xdut.vinp)", "v(xdut.vinn)"] + SENTINELS
 
 # Refuse held figures of a chip that is not the one the search trimmed
@@ -141,9 +143,12 @@ def loop_figures(wave, vdd):
                    for k, ratio in enumerate(window))
     excursion = largest_excursion(time, wave["v(xdut.vout)"], wave["v(xdut.vref)"], spans)
 
-    # Read each deciding window's result at its end, as the latch does against vg
-    results = [value_at(time, wave["v(xdut.vout)"], end) - value_at(time, wave["v(xdut.vg)"], end)
-               for start, end in spans]
+    # Read each deciding window 1 ns before its strobe, as the latch does against vg
+    # Read at the strobe, not at the dump. vout - vg moves by about 4 to 5 mV between the two as
+    # the virtual ground's capacitor gives its lag back to Cint.
+    strobes = crossings(time, wave["v(xdut.strobe)"], half, rising=True)
+    results = read_before(time, wave["v(xdut.vout)"], wave["v(xdut.vg)"], spans, strobes,
+                          STROBE_LEAD_NS * 1e-9)
 
     # Compare vout at each window's end with vout 10 ns later
     drift = 0.0

@@ -15,10 +15,20 @@ XMsteer_off copy cal_enb dump_n vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 a
 XMdump dump_n dump_n vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Local PMOS diode at the level of vbp, off and pulled to vdda while cal_en is low
-* Equal W=8 L=8 copy and diode put vbpi on the level of vbp at the same current.
+* Mirror the 0.5 uA copy four times into four diodes of the copy's size, so that vbpi sits on
+* the level of vbp and its 2 uA pulls the first stage's tail gate down from vdda in about
+* 1.5 us at cal_en. At 0.5 uA the 3.5 pF of gates took about 5.6 us, and vref started as
+* slowly. Use whole units, since a W = 8 NMOS and a W = 32 PMOS fall in other model bins and
+* moved the tail current enough to cost 22 degrees at ss_cold.
 XMlocal_n local_n local_n vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMlocal_sink vbpi local_n vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMlocal_p vbpi vbpi vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMlocal_sink0 vbpi local_n vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlocal_sink1 vbpi local_n vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlocal_sink2 vbpi local_n vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlocal_sink3 vbpi local_n vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlocal_p0 vbpi vbpi vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMlocal_p1 vbpi vbpi vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMlocal_p2 vbpi vbpi vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMlocal_p3 vbpi vbpi vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMlocal_off local_n cal_enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpullup vbpi cal_en vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -92,6 +102,13 @@ Xdelayc4 crossed_d3 vss vss vdda vdda crossed_late sky130_fd_sc_hd__inv_1
 * Return it to vref, not to ground, so that vref's kick from plate B's packets and its drift
 * after cal_en move vg with it. Against ground, vout had to move 40 times as far as vref did.
 XCvg vref vg sky130_fd_pr__cap_mim_m3_1 W=90 L=90
+
+* Hold vg and vout on vref while cal_en is low
+* Start the vg capacitor empty. Left floating, vg idled 65 mV from vref, and at cal_en the OTA
+* railed vout and dragged vref through the 16 pF for about 4 us (tt) to 6 us (ss_cold), into
+* the first deciding window. Minimum lvt switches, off with vg and vref within millivolts.
+XMidle_vg vg cal_enb vref vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMidle_vout vout cal_enb vref vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Cint, 0.4 pF between plates X and Y
 XCint platex platey sky130_fd_pr__cap_mim_m3_1 W=14 L=14

@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 from measure import (MeasureError, code_at, common_mode_range, crossings, fill_deck, first_rise, fit_tone,
                      gm_error_pct, held_logic, largest_difference, largest_excursion, packet_ratios,
-                     read_blocks, read_figures, read_wrdata, swap_and_capacitance, unity_gain, value_at,
+                     read_before, read_blocks, read_figures, read_wrdata, swap_and_capacitance, unity_gain, value_at,
                      windows)
 import ripple_fit
 
@@ -358,3 +358,20 @@ def test_read_blocks_of_an_appended_table(tmp_path):
             read_blocks(str(path), ["vdb(a)", "vdb(b)"])
     with pytest.raises(MeasureError):
         read_blocks(str(tmp_path / "missing.txt"), ["vdb(a)"])
+
+
+def test_read_before_takes_the_value_ahead_of_each_strobe():
+    print("reading a ramp 1 ns before the strobe after each window")
+    time = [k * 1e-9 for k in range(201)]
+    signal = [0.001 * k for k in range(201)]
+    reference = [0.0] * 201
+    spans = [(10e-9, 50e-9), (100e-9, 140e-9)]
+    strobes = [70e-9, 160e-9, 190e-9]
+    values = read_before(time, signal, reference, spans, strobes, 1e-9)
+    assert values == pytest.approx([0.069, 0.159])
+    flipped = read_before(time, reference, signal, spans, strobes, 1e-9)
+    assert flipped == pytest.approx([-0.069, -0.159])
+    with pytest.raises(MeasureError):
+        read_before(time, signal, reference, spans, [70e-9], 1e-9)
+    with pytest.raises(MeasureError):
+        read_before(time, signal, reference, spans, [50.5e-9, 160e-9], 1e-9)
