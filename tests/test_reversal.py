@@ -8,7 +8,8 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "budget"))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 from measure import MeasureError
-from reversal import cell_size, reversal_pct
+from reversal import reversal_pct
+from window import cell_size
 
 STEP = 35e-3
 LOAD = 16e-12
@@ -39,12 +40,12 @@ def crossed(t, windows):
     return sum(pulse(t, count_start(7 + 16 * w) + 32e-9, count_start(13 + 16 * w) + 32e-9) for w in range(windows))
 
 
-def wave(lag, windows=3, flips=True, packets=12):
+def wave(lag, windows=4, flips=True, packets=12):
     # Build every vector for a known lag, which follows the replica's current from reset release to the dump
     # Let the lag build 2 ns after reset release, as the replica's current reaches vg.
     names = ["v(vg)", "v(vref)", "v(flip)", "v(rst)", "v(dump)", "v(strobe)", "v(p1s)", "v(vinp)", "v(vinn)"]
     table = {name: [] for name in ["time"] + names}
-    for k in range(int(windows * 1.6e-6 / GRID) + 1):
+    for k in range(int((windows * 1.6e-6 + 0.2e-6) / GRID) + 1):
         t = k * GRID
         flip = crossed(t, windows) if flips else 0.0
         sense = 1.0 - 2.0 * flip

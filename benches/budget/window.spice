@@ -1,9 +1,9 @@
-* ARKOSE-BIAS virtual-ground charge at the chop reversals
+* ARKOSE-BIAS windows of the calibration core
 
 * Fill the tokens, or run the filled copy in the bench's run folder
 .include @header@
 .include @netlist@
-.param vdd=1.8
+.param vdd=1.8 itail=2.4u
 
 * Settled supply, calibration enabled
 Vdda vdda 0 {vdd}
@@ -28,8 +28,8 @@ Vchop chop 0 PULSE(0 {vdd} 750.5n 0.1n 0.1n 599.9n 1.6u)
 Vswap_req swap_req 0 PULSE(0 {vdd} 1050.5n 0.1n 0.1n 699.9n 1.6u)
 Vstrobe_req strobe_req 0 PULSE(0 {vdd} 50.5n 0.1n 0.1n 99.9n 1.6u)
 
-* Calibration core as at the top level, replica tail at 2.4 uA
-Itail ioutr 0 2.4u
+* Calibration core as at the top level, replica tail from the bench
+Itail ioutr 0 {itail}
 Xrep vdda 0 vbp ioutr vinp vinn rout swap ab_replica
 Xstep vdda 0 vbp cal_en chop vtp vtn ab_step
 Xsc vdda 0 vtp vtn vinp vinn vg vref p1 p1b p1s p1sb p2 p2b rst ab_sc_resistor
@@ -48,7 +48,18 @@ Cw_vtp vtp 0 5f
 Cw_vtn vtn 0 5f
 Cw_swap swap 0 10f
 
-* Copies of vg's load and of the switched capacitor, read as the trim bench reads C
+* Copies of the replica in both swap states, its gates and output held, read as the trim bench reads gm
+Itail_straight ioutr_straight 0 {itail}
+Xheld_straight vdda 0 vbp ioutr_straight held_p held_n rout_straight 0 ab_replica
+Itail_swapped ioutr_swapped 0 {itail}
+Xheld_swapped vdda 0 vbp ioutr_swapped held_p held_n rout_swapped vdda ab_replica
+Vheld_p held_p 0 DC 0.4 AC 0.5
+Vheld_n held_n 0 DC 0.4 AC 0.5 180
+Evref_copy vref_copy 0 vref 0 1
+Vrout_straight rout_straight vref_copy 0
+Vrout_swapped rout_swapped vref_copy 0
+
+* Copies of the switched capacitor and of vg's load, read as the trim bench reads C
 Vload_top load_top 0 DC 0 AC 1
 Vload_bottom load_bottom 0 0
 XCload load_top load_bottom sky130_fd_pr__cap_mim_m3_1 W=@load_w@ L=@load_l@
@@ -57,12 +68,14 @@ Vcap_bottom cap_bottom 0 0
 XCcap cap_top cap_bottom sky130_fd_pr__cap_mim_m3_1 W=@cap_w@ L=@cap_l@
 
 .control
-* Read both capacitances
+* Read gm over both swap states, C and vg's load
 ac lin 1 1k 1k
-let load_f = mag(i(vload_bottom)) / (2 * pi * 1k)
+let gm_s = (mag(i(vrout_straight)) + mag(i(vrout_swapped))) / 2
 let cap_f = mag(i(vcap_bottom)) / (2 * pi * 1k)
-echo "load_f = $&load_f"
+let load_f = mag(i(vload_bottom)) / (2 * pi * 1k)
+echo "gm_s = $&gm_s"
 echo "cap_f = $&cap_f"
+echo "load_f = $&load_f"
 
 * Run three windows and keep the last two
 save @vectors@
@@ -71,6 +84,6 @@ rusage all
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata reversal.txt @vectors@
+wrdata window.txt @vectors@
 .endc
 .end
