@@ -7,9 +7,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.dirname(HERE))
 from measure import MeasureError, crossings, value_at
-from window import TAILS_UA, at_zero, prepare, run, spans_of, window_results
+from window import TAILS_UA, at_zero, prepare, run, signed_steps, spans_of, window_results
 
-PACKETS = 12
 FLIPS = 2
 
 # Read vg - vref 2.5 ns before each flip, in the gap before phase 1s, where the last packet
@@ -22,7 +21,6 @@ def reversal_pct(wave, level, load, capacitance):
     # Refer the load's charge over each kept window to the packets' ideal charge, in percent
     time = wave["time"]
     strobes = crossings(time, wave["v(strobe)"], level, rising=True)
-    samples = crossings(time, wave["v(p1s)"], level, rising=False)
     turns = sorted(crossings(time, wave["v(flip)"], level, rising=True)
                    + crossings(time, wave["v(flip)"], level, rising=False))
     figures = []
@@ -44,16 +42,8 @@ def reversal_pct(wave, level, load, capacitance):
         signed = sum((-1) ** k * (across[k + 1] - across[k]) for k in range(len(across) - 1))
         charge = -load * signed
 
-        # Sum the held steps of the window's packets with the same signs
-        held = [t for t in samples if start < t < end]
-        if len(held) != PACKETS:
-            raise MeasureError(f"{len(held)} packets in the window from {start * 1e6:.3f} us")
-        steps = 0.0
-        for t in held:
-            sense = -1.0 if value_at(time, wave["v(flip)"], t) > level else 1.0
-            steps += sense * (value_at(time, wave["v(vinp)"], t) - value_at(time, wave["v(vinn)"], t))
-        if steps == 0:
-            raise MeasureError("the held steps sum to zero")
+        # Refer it to the packets' ideal charge over the same window
+        steps = signed_steps(wave, level, (start, end))
         figures.append(100 * charge / (capacitance * steps))
     return figures
 

@@ -11,9 +11,10 @@ from measure import MeasureError, crossings, fill_deck, read_wrdata, value_at, w
 
 DECK = os.path.join(HERE, "window.spice")
 VECTORS = ["v(vout)", "v(vg)", "v(vref)", "v(flip)", "v(rst)", "v(dump)", "v(strobe)", "v(p1s)",
-           "v(vinp)", "v(vinn)"]
+           "v(vinp)", "v(vinn)", "i(vreplica)", "i(vlatch)"]
 CLOCK_HZ = 10e6
 KEPT = 2
+PACKETS = 12
 
 # Bracket the balance with two replica tails, about -3% and +11% of gm against f C at tt
 TAILS_UA = [2.3, 2.8]
@@ -50,6 +51,39 @@ def window_results(wave, level):
     time = wave["time"]
     return [value_at(time, wave["v(vout)"], end) - value_at(time, wave["v(vg)"], end)
             for start, end in spans_of(wave, level)]
+
+
+def signed_steps(wave, level, span):
+    # Sum the held steps of a window's packets, each signed by Cint's orientation
+    time = wave["time"]
+    start, end = span
+    held = [t for t in crossings(time, wave["v(p1s)"], level, rising=False) if start < t < end]
+    if len(held) != PACKETS:
+        raise MeasureError(f"{len(held)} packets in the window from {start * 1e6:.3f} us")
+    steps = 0.0
+    for t in held:
+        sense = -1.0 if value_at(time, wave["v(flip)"], t) > level else 1.0
+        steps += sense * (value_at(time, wave["v(vinp)"], t) - value_at(time, wave["v(vinn)"], t))
+    if steps == 0:
+        raise MeasureError("the held steps sum to zero")
+    return steps
+
+
+def signed_charge(wave, level, name, span):
+    # Integrate a current over a window by trapezoids, signed by Cint's orientation
+    time, current, flip = wave["time"], wave[name], wave["v(flip)"]
+    start, end = span
+    inside = [k for k, t in enumerate(time) if start < t < end]
+    if len(inside) < 2:
+        raise MeasureError(f"{name} has no points in the window from {start * 1e6:.3f} us")
+    points = [(start, value_at(time, current, start), value_at(time, flip, start))]
+    points += [(time[k], current[k], flip[k]) for k in inside]
+    points.append((end, value_at(time, current, end), value_at(time, flip, end)))
+    charge = 0.0
+    for (t0, i0, f0), (t1, i1, f1) in zip(points[:-1], points[1:]):
+        sign = -1.0 if (f0 + f1) / 2 > level else 1.0
+        charge += sign * (i0 + i1) / 2 * (t1 - t0)
+    return charge
 
 
 def at_zero(figures, results):

@@ -29,12 +29,15 @@ Vswap_req swap_req 0 PULSE(0 {vdd} 1050.5n 0.1n 0.1n 699.9n 1.6u)
 Vstrobe_req strobe_req 0 PULSE(0 {vdd} 50.5n 0.1n 0.1n 99.9n 1.6u)
 
 * Calibration core as at the top level, replica tail from the bench
+* Meter the replica's output and the latch's vg input
 Itail ioutr 0 {itail}
-Xrep vdda 0 vbp ioutr vinp vinn rout swap ab_replica
+Xrep vdda 0 vbp ioutr vinp vinn rout_replica swap ab_replica
+Vreplica rout_replica rout 0
 Xstep vdda 0 vbp cal_en chop vtp vtn ab_step
 Xsc vdda 0 vtp vtn vinp vinn vg vref p1 p1b p1s p1sb p2 p2b rst ab_sc_resistor
 Xint vdda 0 vbp cal_en rst flip dump rout vg vout vref ab_integrator
-Xlat vdda 0 cal_en strobe vout vg dec ab_latch
+Xlat vdda 0 cal_en strobe vout vg_latch dec ab_latch
+Vlatch vg_latch vg 0
 Cdec dec 0 5f
 Xclk vdda 0 clk cal_en rst_req dump_req run_req flip_req swap_req strobe_req
 + clk_int p1 p1b p1s p1sb p2 p2b rst dump flip swap strobe ab_clockgen

@@ -1,4 +1,4 @@
-# Virtual-ground reversal charge measurement tests
+# Budget window measurement tests
 
 import os
 import sys
@@ -8,8 +8,10 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "budget"))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 from measure import MeasureError
+from latch import latch_pct
+from replica import replica_pct
 from reversal import reversal_pct
-from window import cell_size
+from window import cell_size, signed_charge
 
 STEP = 35e-3
 LOAD = 16e-12
@@ -40,10 +42,11 @@ def crossed(t, windows):
     return sum(pulse(t, count_start(7 + 16 * w) + 32e-9, count_start(13 + 16 * w) + 32e-9) for w in range(windows))
 
 
-def wave(lag, windows=4, flips=True, packets=12):
+def wave(lag, windows=4, flips=True, packets=12, replica=0.0, latch=0.0):
     # Build every vector for a known lag, which follows the replica's current from reset release to the dump
     # Let the lag build 2 ns after reset release, as the replica's current reaches vg.
-    names = ["v(vg)", "v(vref)", "v(flip)", "v(rst)", "v(dump)", "v(strobe)", "v(p1s)", "v(vinp)", "v(vinn)"]
+    names = ["v(vg)", "v(vref)", "v(flip)", "v(rst)", "v(dump)", "v(strobe)", "v(p1s)", "v(vinp)", "v(vinn)",
+             "i(vreplica)", "i(vlatch)"]
     table = {name: [] for name in ["time"] + names}
     for k in range(int((windows * 1.6e-6 + 0.2e-6) / GRID) + 1):
         t = k * GRID
@@ -68,6 +71,8 @@ def wave(lag, windows=4, flips=True, packets=12):
         table["v(p1s)"].append(1.8 * phase1s)
         table["v(vinp)"].append(0.4 + 0.5 * STEP * sense)
         table["v(vinn)"].append(0.4 - 0.5 * STEP * sense)
+        table["i(vreplica)"].append(replica * sense * (1.0 - max(reset, dump)))
+        table["i(vlatch)"].append(latch * running)
     return table
 
 
@@ -129,3 +134,35 @@ def test_cell_size_is_read(tmp_path):
     assert cell_size(str(cell), "XCvg") == ("90", "90")
     with pytest.raises(MeasureError, match="0 lines"):
         cell_size(str(cell), "XCsc")
+
+
+def test_replica_shortfall_is_positive():
+    # Read a replica that delivers 2% less than gm x T x Vs as 2.04% of gm
+    # Allow 0.1% for the synthetic edges, where the current reverses over 1 ns.
+    print("measuring a replica 2% short of its gm", flush=True)
+    gm = 12e-6
+    for value in replica_pct(wave(0.0, replica=-0.98 * gm * STEP), LEVEL, gm):
+        assert value == pytest.approx(100 * (1 / 0.98 - 1), rel=0.08)
+
+
+def test_replica_of_the_packets_sign_fails():
+    # Refuse a replica whose charge has the packets' sign
+    print("measuring a replica of the wrong sign", flush=True)
+    with pytest.raises(MeasureError, match="sign"):
+        replica_pct(wave(0.0, replica=12e-6 * STEP), LEVEL, 12e-6)
+
+
+def test_steady_latch_current_cancels():
+    # Cancel a constant current over the + - - + segments
+    print("measuring a steady latch current", flush=True)
+    for value in latch_pct(wave(0.0, latch=1e-9), LEVEL, CAPACITOR):
+        assert abs(value) < 0.02
+
+
+def test_signed_charge_follows_the_flips():
+    # Integrate 1 uA with Cint crossed over a middle third as one third of the span
+    print("integrating over three segments", flush=True)
+    time = [k * 1e-9 for k in range(301)]
+    flip = [1.8 if 100 <= k < 200 else 0.0 for k in range(301)]
+    table = {"time": time, "i(vlatch)": [1e-6] * 301, "v(flip)": flip}
+    assert signed_charge(table, LEVEL, "i(vlatch)", (0.0, 300e-9)) == pytest.approx(1e-6 * 100e-9, rel=0.03)
