@@ -36,16 +36,22 @@ def test_balance_outside_the_bracket_fails():
         at_zero([0.0, 6.0], [-0.040, -0.010])
 
 
-def test_kept_windows_are_read_at_their_end():
-    # Read vout - vg where the dump rises, in the last two of three windows
+def strobed(time):
+    # Strobe 20 ns after each dump rises
+    return [1.8 if 1.52e-6 <= (t % 1.6e-6) < 1.57e-6 else 0.0 for t in time]
+
+
+def test_kept_windows_are_read_at_the_strobe():
+    # Read vout - vg 1 ns before the strobe, 20 ns after the dump, in the last two of three windows
     print("reading the last two of three windows", flush=True)
     time = [k * 1e-9 for k in range(5000)]
     reset = [1.8 if (t % 1.6e-6) < 0.3e-6 else 0.0 for t in time]
     dump = [1.8 if 1.5e-6 <= (t % 1.6e-6) or (t % 1.6e-6) < 0.3e-6 else 0.0 for t in time]
     vout = [0.65 + 0.02 * ((t % 1.6e-6) / 1.6e-6) for t in time]
-    wave = {"time": time, "v(rst)": reset, "v(dump)": dump, "v(vout)": vout, "v(vg)": [0.65] * len(time)}
+    wave = {"time": time, "v(rst)": reset, "v(dump)": dump, "v(strobe)": strobed(time), "v(vout)": vout,
+            "v(vg)": [0.65] * len(time)}
     for value in window_results(wave, 0.9):
-        assert value == pytest.approx(0.02 * 1.5 / 1.6, rel=1e-3)
+        assert value == pytest.approx(0.02 * 1.519 / 1.6, rel=1e-3)
 
 
 def test_short_run_fails():
@@ -54,6 +60,7 @@ def test_short_run_fails():
     time = [k * 1e-9 for k in range(1700)]
     reset = [1.8 if (t % 1.6e-6) < 0.3e-6 else 0.0 for t in time]
     dump = [1.8 if 1.5e-6 <= (t % 1.6e-6) else 0.0 for t in time]
-    wave = {"time": time, "v(rst)": reset, "v(dump)": dump, "v(vout)": [0.7] * len(time), "v(vg)": [0.65] * len(time)}
+    wave = {"time": time, "v(rst)": reset, "v(dump)": dump, "v(strobe)": strobed(time), "v(vout)": [0.7] * len(time),
+            "v(vg)": [0.65] * len(time)}
     with pytest.raises(MeasureError, match="windows"):
         window_results(wave, 0.9)

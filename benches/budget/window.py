@@ -47,10 +47,18 @@ def spans_of(wave, level):
 
 
 def window_results(wave, level):
-    # Read vout - vg at the end of each kept window, as the latch does
+    # Read vout - vg 1 ns before the strobe that follows each kept window, as the latch does
+    # Read at the strobe, not at the dump, since vout - vg still moves by about 4 mV in between.
     time = wave["time"]
-    return [value_at(time, wave["v(vout)"], end) - value_at(time, wave["v(vg)"], end)
-            for start, end in spans_of(wave, level)]
+    strobes = crossings(time, wave["v(strobe)"], level, rising=True)
+    results = []
+    for start, end in spans_of(wave, level):
+        later = [strobe for strobe in strobes if strobe > end]
+        if not later:
+            raise MeasureError(f"no strobe after the window ending at {end * 1e6:.3f} us")
+        read = later[0] - 1e-9
+        results.append(value_at(time, wave["v(vout)"], read) - value_at(time, wave["v(vg)"], read))
+    return results
 
 
 def signed_steps(wave, level, span):
