@@ -143,7 +143,7 @@ def run(text, folder, tail_ua, label):
     with open(deck, "w") as handle:
         handle.write(fill_deck(text.replace("wrdata window.txt", f"wrdata {name}.txt"), {},
                                {"vdd": os.environ["SIGNOFF_VDD"], "itail": f"{tail_ua}u"}))
-    print(f"{label}: running three windows with a {tail_ua} uA replica tail", flush=True)
+    print(f"{label}: running four windows with a {tail_ua} uA replica tail", flush=True)
     log = os.path.join(folder, name + ".log")
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)

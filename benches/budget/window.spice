@@ -80,9 +80,9 @@ echo "gm_s = $&gm_s"
 echo "cap_f = $&cap_f"
 echo "load_f = $&load_f"
 
-* Run three windows and keep the last two
+* Run four windows and keep the last two, since at ss_cold the second still settles by about 10 mV
 save @vectors@
-tran 0.05n 4.95u 0 0.5n
+tran 0.05n 6.55u 0 0.5n
 rusage all
 set wr_singlescale
 set wr_vecnames
