@@ -15,7 +15,7 @@ Running the budget benches
    ``window_balance``) run the calibration core of the top level with a bench vbp and a bench
    current into the replica's tail-bias diode. Each runs four windows at two tails, 2.3 uA and
    2.8 uA, reads the last two windows 1 ns before the strobe as the latch does, and interpolates
-   its figure to the tail where the window reads zero. It takes about 7 minutes at tt on one
+   its figure to the tail where the window reads zero. It takes 5 to 7 minutes at tt on one
    thread. The bench fails when the two tails do not bracket the balance.
 
 Budget at the balance
@@ -35,7 +35,7 @@ Budget at the balance
    Plate A parasitic                      +0.38       +0.42         plate_parasitic
    Latch preamplifier's gate charge       +0.16       +0.16         latch_charge
    Sum of the core terms                  +3.98       +4.75
-   Core window balance                    +4.11       +4.90         window_balance
+   Core window balance                    +4.13       +4.90         window_balance
    Whole loop's balance                   +4.39       +4.85         trim loop, see below
    Trimmed gm, lock code and half unit    +4.73       +3.94         held deck
    =====================================  ==========  ============  ===================
@@ -44,14 +44,14 @@ Budget at the balance
    12 periods of the held steps. It holds the mirror lag, the compression and the swap glitch
    together, and reads +1.74% at tt against +1.81% from their separate benches. The sum of the
    core terms adds the replica charge, the reversal term, the lag, the plate parasitic and the
-   latch. It falls 0.13% short of the core's own balance at tt and 0.15% short at ss_cold.
+   latch. It falls 0.15% short of the core's own balance at tt and at ss_cold.
    At ss_cold the replica charge reads +2.39% against +2.21% from the mirror lag and the
    compression alone.
 
    The whole loop's balance comes from the windows of a hand-run copy of the trim loop deck at
    codes 29 and 30 at tt (-5.46 and +14.24 mV at the strobe) and 25 and 26 at ss_cold (-17.65 and
    +0.38 mV), against the held gm of those codes with the half unit off (+3.94% and +5.58% at tt,
-   +3.05% and +4.89% at ss_cold). It sits 0.28% above the core's balance at tt and 0.05% below
+   +3.05% and +4.89% at ss_cold). It sits 0.26% above the core's balance at tt and 0.05% below
    it at ss_cold, about one
    window's numerical noise (see below). The trimmed gm is the held deck's at the lock code with
    the half unit on, from the trim bench at tt and from the same held deck run by hand on the
