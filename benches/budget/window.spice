@@ -17,16 +17,19 @@ XMbias vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.5
 Vclk clk_src 0 PULSE(0 {vdd} 50n 1n 1n 49n 100n)
 Rclk clk_src clk 50
 
-* Requests as the logic sets them, changed just after each clock edge
+* Requests as the logic sets them, retimed by the clock generator, changed 10.5 ns after each edge
+* Change them well after the edge. At ff_hot a change 0.5 ns after the edge raced the clock
+* generator's retiming, and the strobe came in only one window of four. Change the chop just
+* after the edge, as the logic's flop does, since it reaches the taps without retiming.
 * The edge at 50 ns is count 15 and each window of 16 counts takes 1.6 us. Reset holds
 * counts 0 to 2, the dump 15 to 2, the chop and Cint's flip 6 to 11 and the mirror swap 9 to 15.
-Vrst_req rst_req 0 PULSE(0 {vdd} 150.5n 0.1n 0.1n 299.9n 1.6u)
-Vdump_req dump_req 0 PULSE(0 {vdd} 50.5n 0.1n 0.1n 399.9n 1.6u)
-Vrun_req run_req 0 PULSE({vdd} 0 50.5n 0.1n 0.1n 99.9n 1.6u)
-Vflip_req flip_req 0 PULSE(0 {vdd} 750.5n 0.1n 0.1n 599.9n 1.6u)
+Vrst_req rst_req 0 PULSE(0 {vdd} 160.5n 0.1n 0.1n 299.9n 1.6u)
+Vdump_req dump_req 0 PULSE(0 {vdd} 60.5n 0.1n 0.1n 399.9n 1.6u)
+Vrun_req run_req 0 PULSE({vdd} 0 60.5n 0.1n 0.1n 99.9n 1.6u)
+Vflip_req flip_req 0 PULSE(0 {vdd} 760.5n 0.1n 0.1n 599.9n 1.6u)
 Vchop chop 0 PULSE(0 {vdd} 750.5n 0.1n 0.1n 599.9n 1.6u)
-Vswap_req swap_req 0 PULSE(0 {vdd} 1050.5n 0.1n 0.1n 699.9n 1.6u)
-Vstrobe_req strobe_req 0 PULSE(0 {vdd} 50.5n 0.1n 0.1n 99.9n 1.6u)
+Vswap_req swap_req 0 PULSE(0 {vdd} 1060.5n 0.1n 0.1n 699.9n 1.6u)
+Vstrobe_req strobe_req 0 PULSE(0 {vdd} 60.5n 0.1n 0.1n 99.9n 1.6u)
 
 * Calibration core as at the top level, replica tail from the bench
 * Meter the replica's output and the latch's vg input
