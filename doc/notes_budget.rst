@@ -29,33 +29,32 @@ Budget at the balance
    Replica mirror lag                     +1.38       +1.27         mirror_lag
    Compression, 36 mV chord               +0.67       +0.94         compression
    Mirror swap glitch                     -0.24                     mirror_lag
-   Replica charge, all of the above       +1.74       +2.39         replica_charge
-   Virtual ground's load at reversals     +1.47       +1.55         cvg_reversal
+   Replica charge, all of the above       +1.67       +2.39         replica_charge
+   Virtual ground's load at reversals     +1.50       +1.55         cvg_reversal
    Virtual-ground lag in the packets      +0.23       +0.23         vg_lag
    Plate A parasitic                      +0.38       +0.42         plate_parasitic
-   Latch preamplifier's gate charge       +0.16       +0.16         latch_charge
-   Sum of the core terms                  +3.98       +4.75
-   Core window balance                    +4.13       +4.90         window_balance
+   Latch preamplifier's gate charge       +0.19       +0.16         latch_charge
+   Sum of the core terms                  +3.97       +4.75
+   Core window balance                    +4.21       +4.90         window_balance
    Whole loop's balance                   +4.39       +4.85         trim loop, see below
    Trimmed gm, lock code and half unit    +4.73       +3.94         held deck
    =====================================  ==========  ============  ===================
 
    The replica charge compares the replica's own charge over the window with the held gm times
    12 periods of the held steps. It holds the mirror lag, the compression and the swap glitch
-   together, and reads +1.74% at tt against +1.81% from their separate benches. The sum of the
+   together, and reads +1.67% at tt against +1.81% from their separate benches. The sum of the
    core terms adds the replica charge, the reversal term, the lag, the plate parasitic and the
-   latch. It falls 0.15% short of the core's own balance at tt and at ss_cold.
+   latch. It falls 0.24% short of the core's own balance at tt and 0.15% at ss_cold.
    At ss_cold the replica charge reads +2.39% against +2.21% from the mirror lag and the
    compression alone.
 
    The whole loop's balance comes from the windows of a hand-run copy of the trim loop deck at
    codes 29 and 30 at tt (-5.46 and +14.24 mV at the strobe) and 25 and 26 at ss_cold (-17.65 and
    +0.38 mV), against the held gm of those codes with the half unit off (+3.94% and +5.58% at tt,
-   +3.05% and +4.89% at ss_cold). It sits 0.26% above the core's balance at tt and 0.05% below
-   it at ss_cold, about one
-   window's numerical noise (see below). The trimmed gm is the held deck's at the lock code with
-   the half unit on, from the trim bench at tt and from the same held deck run by hand on the
-   loop's lock at ss_cold.
+   +3.05% and +4.89% at ss_cold). It sits 0.18% above the core's balance at tt and 0.05% below
+   it at ss_cold, within one window's numerical noise (see below). The trimmed gm is the held
+   deck's at the lock code with the half unit on, from the trim bench at tt and from the same
+   held deck run by hand on the loop's lock at ss_cold.
 
 Virtual ground's load charged at each chop reversal
    The loop trimmed gm about 1.5% higher than the listed terms explained. The virtual ground
@@ -63,7 +62,7 @@ Virtual ground's load charged at each chop reversal
    reversal. The 16 pF between vg and vref must then take 16 pF times twice the lag, and the OTA
    draws that charge through Cint in the new segment's orientation. Both reversals of a window add
    in the same sign, and the lag's rise after reset release and its fall after the dump cancel.
-   The term is 1.47% at tt at the core's balance and 1.24 to 1.63% in the loop's windows at codes
+   The term is 1.50% at tt at the core's balance and 1.24 to 1.63% in the loop's windows at codes
    28 to 30 (cvg_reversal bench, and the same measure on the loop run). A probe with the
    capacitor halved to 8 pF moved the window by +7.7 mV and the term from 1.10% to 0.53% at a
    2.4 uA tail, which confirms it.
@@ -109,6 +108,13 @@ Meters on the virtual ground ring
    20 uA between the two from step to step, and the split between the packets and Cvg then
    depends on where Cint's sign changes. The reversal term is therefore taken from vg - vref at
    quiet instants and the capacitance of Cvg, not from the meters.
+
+Core windows at ff_hot
+   The core benches fail at ff_hot. With the requests 0.5 ns after the clock edge, the strobe
+   came in one window of four, and the benches now change the requests 10 ns after the edge,
+   which moved the tt figures by up to 0.08%. The windows then read -85.6 mV at -6.0% of gm and
+   -53.5 mV at +6.6%, 2.6 mV per 1% against 9.0 mV at tt, so the two tails do not
+   bracket the balance and the bench fails. The cause was not traced.
 
 What the budget leaves open
    The loop's replica side read 2.1 to 2.3% at codes 29 and 30 against 1.74% on the core. The
