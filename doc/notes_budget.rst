@@ -110,11 +110,12 @@ Meters on the virtual ground ring
    quiet instants and the capacitance of Cvg, not from the meters.
 
 Core windows at ff_hot
-   The core benches fail at ff_hot. With the requests 0.5 ns after the clock edge, the strobe
-   came in one window of four, and the benches now change the requests 10 ns after the edge,
-   which moved the tt figures by up to 0.08%. The windows then read -85.6 mV at -6.0% of gm and
-   -53.5 mV at +6.6%, 2.6 mV per 1% against 9.0 mV at tt, so the two tails do not
-   bracket the balance and the bench fails. The cause was not traced.
+   The core benches have no figure at ff_hot. With the requests 0.5 ns after the clock edge,
+   the strobe came in one window of four. The benches now change the requests 10 ns after the
+   edge, which moved the tt figures by up to 0.08%, but at ff_hot the window of the 2.8 uA tail
+   then held 13 packets, and its reading was no search window. The benches now refuse a window
+   that does not hold 12 packets. The bench's requests are sources, not the logic's flops, and
+   at ff_hot the clock generator's retiming of them was not traced.
 
 What the budget leaves open
    The loop's replica side read 2.1 to 2.3% at codes 29 and 30 against 1.74% on the core. The

@@ -41,6 +41,15 @@ def strobed(time):
     return [1.8 if 1.52e-6 <= (t % 1.6e-6) < 1.57e-6 else 0.0 for t in time]
 
 
+def phase1s(time, packets, spacing=100e-9):
+    # Pulse phase 1s for 10 ns every spacing from 0.31 us into each window, packets times
+    pulses = []
+    for t in time:
+        into = t % 1.6e-6 - 0.31e-6
+        pulses.append(1.8 if 0 <= into < packets * spacing and into % spacing < 10e-9 else 0.0)
+    return pulses
+
+
 def test_kept_windows_are_read_at_the_strobe():
     # Read vout - vg 1 ns before the strobe, 20 ns after the dump, in the last two of three windows
     print("reading the last two of three windows", flush=True)
@@ -49,7 +58,7 @@ def test_kept_windows_are_read_at_the_strobe():
     dump = [1.8 if 1.5e-6 <= (t % 1.6e-6) or (t % 1.6e-6) < 0.3e-6 else 0.0 for t in time]
     vout = [0.65 + 0.02 * ((t % 1.6e-6) / 1.6e-6) for t in time]
     wave = {"time": time, "v(rst)": reset, "v(dump)": dump, "v(strobe)": strobed(time), "v(vout)": vout,
-            "v(vg)": [0.65] * len(time)}
+            "v(vg)": [0.65] * len(time), "v(p1s)": phase1s(time, 12)}
     for value in window_results(wave, 0.9):
         assert value == pytest.approx(0.02 * 1.519 / 1.6, rel=1e-3)
 
@@ -61,6 +70,18 @@ def test_short_run_fails():
     reset = [1.8 if (t % 1.6e-6) < 0.3e-6 else 0.0 for t in time]
     dump = [1.8 if 1.5e-6 <= (t % 1.6e-6) else 0.0 for t in time]
     wave = {"time": time, "v(rst)": reset, "v(dump)": dump, "v(strobe)": strobed(time), "v(vout)": [0.7] * len(time),
-            "v(vg)": [0.65] * len(time)}
+            "v(vg)": [0.65] * len(time), "v(p1s)": phase1s(time, 12)}
     with pytest.raises(MeasureError, match="windows"):
+        window_results(wave, 0.9)
+
+
+def test_window_of_thirteen_packets_fails():
+    # Refuse a window that holds a thirteenth packet
+    print("refusing a window of 13 packets", flush=True)
+    time = [k * 1e-9 for k in range(5000)]
+    reset = [1.8 if (t % 1.6e-6) < 0.3e-6 else 0.0 for t in time]
+    dump = [1.8 if 1.5e-6 <= (t % 1.6e-6) or (t % 1.6e-6) < 0.3e-6 else 0.0 for t in time]
+    wave = {"time": time, "v(rst)": reset, "v(dump)": dump, "v(strobe)": strobed(time), "v(vout)": [0.7] * len(time),
+            "v(vg)": [0.65] * len(time), "v(p1s)": phase1s(time, 13, 90e-9)}
+    with pytest.raises(MeasureError, match="13 packets"):
         window_results(wave, 0.9)

@@ -43,6 +43,13 @@ def spans_of(wave, level):
                     crossings(time, wave["v(dump)"], level, rising=True))
     if len(spans) < KEPT + 1:
         raise MeasureError(f"{len(spans)} windows, not {KEPT + 1}")
+
+    # Refuse a window of another length than the search's
+    samples = crossings(time, wave["v(p1s)"], level, rising=False)
+    for start, end in spans[-KEPT:]:
+        count = len([t for t in samples if start < t < end])
+        if count != PACKETS:
+            raise MeasureError(f"{count} packets in the window from {start * 1e6:.3f} us")
     return spans[-KEPT:]
 
 
