@@ -29,13 +29,13 @@ Budget at the balance
    Replica mirror lag                     +1.38       +1.27         mirror_lag
    Compression, 36 mV chord               +0.67       +0.94         compression
    Mirror swap glitch                     -0.24                     mirror_lag
-   Replica charge, all of the above       +1.67       +2.39         replica_charge
+   Replica charge, all of the above       +1.67       +2.40         replica_charge
    Virtual ground's load at reversals     +1.50       +1.55         cvg_reversal
    Virtual-ground lag in the packets      +0.23       +0.23         vg_lag
    Plate A parasitic                      +0.38       +0.42         plate_parasitic
    Latch preamplifier's gate charge       +0.19       +0.16         latch_charge
-   Sum of the core terms                  +3.97       +4.75
-   Core window balance                    +4.21       +4.90         window_balance
+   Sum of the core terms                  +3.97       +4.76
+   Core window balance                    +4.21       +4.95         window_balance
    Whole loop's balance                   +4.39       +4.85         trim loop, see below
    Trimmed gm, lock code and half unit    +4.73       +3.94         held deck
    =====================================  ==========  ============  ===================
@@ -44,14 +44,14 @@ Budget at the balance
    12 periods of the held steps. It holds the mirror lag, the compression and the swap glitch
    together, and reads +1.67% at tt against +1.81% from their separate benches. The sum of the
    core terms adds the replica charge, the reversal term, the lag, the plate parasitic and the
-   latch. It falls 0.24% short of the core's own balance at tt and 0.15% at ss_cold.
-   At ss_cold the replica charge reads +2.39% against +2.21% from the mirror lag and the
+   latch. It falls 0.24% short of the core's own balance at tt and 0.19% at ss_cold.
+   At ss_cold the replica charge reads +2.40% against +2.21% from the mirror lag and the
    compression alone.
 
    The whole loop's balance comes from the windows of a hand-run copy of the trim loop deck at
    codes 29 and 30 at tt (-5.46 and +14.24 mV at the strobe) and 25 and 26 at ss_cold (-17.65 and
    +0.38 mV), against the held gm of those codes with the half unit off (+3.94% and +5.58% at tt,
-   +3.05% and +4.89% at ss_cold). It sits 0.18% above the core's balance at tt and 0.05% below
+   +3.05% and +4.89% at ss_cold). It sits 0.18% above the core's balance at tt and 0.10% below
    it at ss_cold, within one window's numerical noise (see below). The trimmed gm is the held
    deck's at the lock code with the half unit on, from the trim bench at tt and from the same
    held deck run by hand on the loop's lock at ss_cold.
