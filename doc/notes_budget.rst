@@ -73,7 +73,7 @@ Virtual ground's load charged at each chop reversal
    own movement with the chop also charged it, and its share was not measured.
    For a large Cvg the two terms together approach f / (6 pi fc) of gm by a first-order
    estimate, where fc is the integrator loop's crossover. That is about 1.5% for 35 MHz, against
-   1.70% measured, so only a faster loop lowers them. Why the old comparison's balance sat about
+   1.73% measured, so only a faster loop lowers them. Why the old comparison's balance sat about
    0.75% lower than today's is still not explained.
 
    No fix was tried. A smaller Cvg halves the term but raises the crossover into the second
@@ -92,8 +92,9 @@ Windows read at the dump instead of the strobe
    later, when vout - vg has moved by +4.2 to +4.8 mV at tt and ss_cold. Most of the move is the
    lag's charge on Cvg coming back into Cint once the replica is steered to the dump. At ss_cold
    the window at code 26 read -4.20 mV at the dump and +0.38 mV at the strobe, so the latch
-   cleared the bit and the loop locked at 25 with +3.94%, where the balance at 25.98 would round
-   to 26. You should read the windows 1 ns before the strobe, as the budget's core benches do.
+   cleared the bit and the loop locked at 25 (+3.94% with the half unit), where the reading at
+   the dump says 26. You should read the windows 1 ns before the strobe, as the budget's core
+   benches do.
    The trim bench's own reading was left as it is.
 
 One window of the loop carries 5 mV of numerical noise
@@ -118,7 +119,7 @@ Core windows at ff_hot
    at ff_hot the clock generator's retiming of them was not traced.
 
 What the budget leaves open
-   The loop's replica side read 2.1 to 2.3% at codes 29 and 30 against 1.74% on the core. The
+   The loop's replica side read 2.1 to 2.3% at codes 29 and 30 against 1.67% on the core. The
    loop's reference and array feed the replica, where the core has a bench vbp and tail, and the
-   0.3 to 0.5% between them was not traced. The ss_cold column's replica-only terms come from
+   0.4 to 0.6% between them was not traced. No fix of any term was tried. The ss_cold column's replica-only terms come from
    the replica's own benches at ss_cold, and the swap glitch there was not read.
