@@ -150,7 +150,7 @@ bench-logic:
 
 # Run the gm budget decks at tt and ss_cold
 BUDGET := benches/budget.toml
-BUDGET_BENCHES := vg_lag mirror_lag compression plate_parasitic
+BUDGET_BENCHES := vg_lag mirror_lag compression plate_parasitic cvg_reversal replica_charge latch_charge window_balance
 BUDGET_CORNERS := tt,ss_cold
 
 .PHONY: budget
