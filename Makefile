@@ -152,11 +152,12 @@ bench-logic:
 BUDGET := benches/budget.toml
 BUDGET_BENCHES := vg_lag mirror_lag compression plate_parasitic cvg_reversal replica_charge latch_charge window_balance
 BUDGET_CORNERS := tt,ss_cold
+BUDGET_JOBS ?= 2
 
 .PHONY: budget
 budget: rtl layout clean-tree
 	@mkdir -p $(RECORDS)
-	{ $(RECORD_HEADER); signoff sim $(BUDGET) $(BUDGET_BENCHES) --corner $(BUDGET_CORNERS) -j 2 --out build/budget 2>&1; } \
+	{ $(RECORD_HEADER); signoff sim $(BUDGET) $(BUDGET_BENCHES) --corner $(BUDGET_CORNERS) -j $(BUDGET_JOBS) --out build/budget 2>&1; } \
 	  | tee $(RECORDS)/budget.txt
 
 # Read the calibration windows after cal_en with the first trial held, at tt and ss_cold
