@@ -760,10 +760,42 @@ Running the budget benches
    its figure to the tail where the window reads zero. It takes 5 to 7 minutes at tt on one
    thread. The bench fails when the two tails do not bracket the balance.
 
+Budget before and after
+   The first table follows each term from the first whole circuit to today's design. The first
+   cut's column comes from the decks of the budget configuration run on the integrator and the
+   replica of commit 743f42d, and its trimmed gm from CI at commit cfcd6b4, where the latch still
+   compared vout with vref. Today's column takes the replica's lag from the mirror_lag bench with
+   the buffered mirror and the reversal, packet-lag, plate and latch terms from the core benches
+   of the table after it, which ran with the diode-connected mirror; its sum is therefore an
+   estimate built from separate decks, not one core run of today's design. The swap glitch and
+   plate A carry the first cut's readings in today's column, since the buffered mirror and the
+   reset switch that now also sits on plate A were not read again. Today's trimmed gm is CI's at
+   commit 63849c8.
+
+   =====================================  ========  ========  ========  ========  ==============
+   Term (% of gm)                         first     first     today     today     Bench
+                                          tt        ss_cold   tt        ss_cold
+   =====================================  ========  ========  ========  ========  ==============
+   Replica mirror lag                     +1.38     +1.27     +0.56     +0.51     mirror_lag
+   Compression, 36 mV chord               +0.67     +0.94     +0.67     +0.94     compression
+   Mirror swap glitch                     -0.24     -0.19     -0.24     -0.19     mirror_lag
+   Virtual-ground lag in the packets      +0.86     +1.20     +0.23     +0.23     vg_lag
+   vg capacitor at the chop reversals     not read  not read  +1.50     +1.55     cvg_reversal
+   Plate A parasitic                      +0.38     +0.42     +0.38     +0.42     plate_parasitic
+   Latch preamplifier's charge on vg      none      none      +0.19     +0.16     latch_charge
+   Sum of the terms                       +3.05     +3.64     +3.29     +3.62
+   Trimmed gm of the whole loop           +3.08     +5.77     +3.07     +3.93     trim, in CI
+   =====================================  ========  ========  ========  ========  ==============
+
+   Today's sum sits 0.22% above the trimmed gm at tt and 0.31% below it at ss_cold, within the
+   half step of rounding that the trimmed figure carries. The first cut's sum misses its ss_cold
+   figure by 2.1%, because its latch also read the OTA's input offset and its 4 pF vg capacitor
+   returned to ground, whose share was not read.
+
 Budget at the balance
-   The table gives each term at the window's balance. The terms measured on the replica alone
-   come from the mirror_lag, compression and plate_parasitic benches (schematic, diode-connected
-   mirror), which are not yet in this configuration.
+   The table gives each term at the window's balance on the design with the faster integrator
+   and the diode-connected replica mirror (commit d008ff5). The terms measured on the replica
+   alone come from the mirror_lag, compression and plate_parasitic benches.
 
    =====================================  ==========  ============  ===================
    Term                                   tt (%)      ss_cold (%)   Bench

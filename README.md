@@ -77,28 +77,30 @@ Its DRC is clean in the kit's KLayout deck and in Magic, its LVS matches, and wi
 output at 0.45 V stays within 0.17% (tt), 0.12% (ss_cold) and 0.29% (ff_hot) of its current at
 1.2 V on the extracted netlist, against 1%. It measures 2,387 um2.
 
-Five faults are planted in `tests/faults/`, each a patch that signoff applies to a copy. In the
-CI run at commit cfcd6b4 the reference without its cascodes was caught by supply_shift, the
-drawn array's left dummy gate landing on idac by the array's LVS, and the lock flop left out of
-reset by the reset test. The trim DAC's two top bits swapped at the top level moved the
-transistors' code 31 LSB from the model's at tt and 32 at ff_hot, but at ss_cold the patched
-chip's windows fell with gm and the model bench refused them, which signoff counts as no catch.
-That fault stays in as a listed miss in `signoff/pending`. The fifth, the decision latch's
-inputs swapped at the top level, is planted for the model row beside it and was caught there,
-with the codes 8 to 37 LSB apart at the three corners.
+Five faults are planted in `tests/faults/`, each a patch that signoff applies to a copy. Four
+belong to this configuration: the reference without its cascodes, aimed at supply_shift; the
+lock flop left out of the SAR's reset, aimed at the reset test; bit 4 of the trim DAC built with
+fifteen units instead of sixteen, aimed at the DAC's own sweep and the project's row dac_dnl
+(every step within half an LSB); and the decision latch's inputs swapped at the top level,
+aimed at the typical trim run's row function_tt. The fifth, the drawn array's left dummy gate
+landing on idac, belongs to the array's configuration and its LVS. @FAULTS@
 
 Runs kept outside CI are make targets that write their record, with the commit that made it,
-under `benches/records/`:
+under `benches/records/`. The targets refuse a tree with local changes. Records older than the
+comparison's rework of commits 743f42d to d89205d were made on earlier designs, some with local
+changes, as their first line says, and stand in the pending list until they are made again.
 
 | Run | Target | Result |
 |---|---|---|
-| Trim loop at the corners and crossings (ss at -20 C with 1.6 and 2.0 V, ff at 85 C with 1.6 and 2.0 V, res and cap high and low against tt), with the packet charge against C x Vs | `make crossings-trim` | locks at every one, codes 17 to 43, gm +1.9 to +5.8%, packet charge 0.958 to 1.080 of C x Vs |
-| Each block's shortest bench at the same corners | `make crossings` | every row met; the integrator's reset state, which no row reads, keeps 17.5 to 54 degrees of phase margin, least at ff_hot (see the design notes) |
-| Clock generator at 36 combinations of process, passives, supply and temperature | `make clockgen-corners` | phases in order at all 36, smallest gap 1.66 ns |
-| Typical trim loop at half the time step (1.25 ns) | `make half-step` | the same six decisions, code 28 and gm +3.08% as at 2.5 ns |
-| en pulsed low for 2 us during a search and after lock, tt | `make recorded-runs` | no lock before the pulse; lock 15.2 us after each return of en, code 28 both times, as trim |
-| Start from seeded random SAR states (seeds 1 and 2), tt | `make random-start` | seed 1 starts with cal_en high, seed 2 with lock high; both clear at the first clock edge and lock 14.7 us in, on codes 29 and 28 against trim's 28 |
-| 60 us supply ramp at ff_hot against the trim code there | `make recorded-runs` | ref_ok at 1.28 V, lock 53.0 us after the ramp's start, code 24, as trim at ff_hot |
+| Trim loop at the corners and seven crossings (ss at -20 C with 1.6 and 2.0 V, ff at 85 C with 1.6 and 2.0 V and with the passives high, res and cap high and low against tt), with the packet charge against C x Vs and the channels' input common-mode range | `make crossings-trim`, commit d89205d | locks at every one, codes 17 to 58, gm +0.19 to +4.45%, packet charge 0.980 to 1.024 of C x Vs, unity-gain frequency 375.5 to 399.2 kHz; every channel holds 380 kHz within 12% for an input common mode from 0.35 to 0.80 V at all eight |
+| gm budget decks at tt and ss_cold: virtual-ground lag, replica mirror lag, compression, plate A, the vg capacitor at the chop reversals, the replica's and the latch's window charge, and the calibration core's balance | `make budget` | the record at commit ba21c3d holds the replica decks alone; the design notes give every term from the budget's own runs |
+| Windows after cal_en with the first trial held for eight periods, tt and ss_cold | `make settling`, commit 74dea73 | the window two periods after cal_en reads within 1.6 mV (tt) and 2.2 mV (ss_cold) of the settled windows, so the SAR waits two periods |
+| The ten tt samples' draws trimmed at ss_cold and ff_hot | `make samples-corners` | not yet run |
+| Each block's shortest bench at the corners and crossings | `make crossings`, commit c8efd16 with local changes | every row met on that earlier design |
+| Clock generator at 36 combinations of process, passives, supply and temperature | `make clockgen-corners` | phases in order at all 36, smallest gap 1.66 ns, on the generator before phase 2 waited for phase 1s's driver |
+| Typical trim loop at half the time step (1.25 ns) | `make half-step`, commit c8efd16 with local changes | the same six decisions, code 28 and gm +3.08% as at 2.5 ns, on that earlier design |
+| en pulsed low for 2 us during a search and after lock, tt, and a 60 us supply ramp at ff_hot | `make recorded-runs`, commit 21349dd with local changes | lock 15.2 us after each return of en, code 28 both times; on the 60 us ramp ref_ok at 1.28 V and lock 53.0 us after the ramp's start, code 24 |
+| Start from seeded random SAR states (seeds 1 and 2), tt | `make random-start`, commit e6171d3 with local changes | both clear at the first clock edge and lock on codes 29 and 28 against trim's 28 |
 
 The model bench also prints start-up over 100 us and 1 ms ramps and over ramps that stall near
 ref_ok's threshold, and the DAC's linearity, at each corner. The datasheet lists them.
@@ -118,7 +120,8 @@ each supply ramp and the lock code:
 make bench-startup
 ```
 
-Run the tests that CI runs:
+Run the tests that CI runs. The target sets up its own Python environment with pytest under
+`build/venv` the first time, so a fresh clone needs nothing more:
 
 ```
 make test
