@@ -71,6 +71,11 @@ Operating conditions
    * - Channel load
      - A PMOS-input five-transistor OTA into 5 pF of cap_mim_m3_1, with the replica's input pair
        and mirror devices
+   * - Channel input common mode
+     - 0.35 to 0.80 V, where every channel holds 380 kHz within 12% at the three corners and the
+       crossings (trim bench's sweep at the locked code, make crossings-trim at commit d89205d,
+       0.05 V steps). The range is 0.20 to 1.15 V at tt, 0.10 to 0.80 V at ss_cold and 0.35 to
+       1.30 V at ff_hot; the trim bench holds the channels at 0.40 V
 
 The figures below are given at three corners of the signoff configuration.
 
@@ -171,7 +176,7 @@ Performance
 -----------
 
 Each figure is held by signoff to the limit of the specification. The values come from the
-``signoff run`` of CI on a clean clone at commit cfcd6b4. In every transistor run the distribution
+``signoff run`` of CI on a clean clone at commit 63849c8. In every transistor run the distribution
 array is simulated from its extracted layout (capacitance only) and every other block from its
 schematic with estimated wire loads, and the SAR is co-simulated in every whole-circuit run.
 Mismatch uses signoff's fixed seeds at tt. The model row compares the real-number model with the
@@ -191,34 +196,34 @@ transistor loop at the same corner.
      - Bench
    * - Replica gm after trim, error from f x C of the switched capacitor's own capacitance
      - within 8%
-     - +3.08% (code 28)
-     - +5.77% (code 26)
-     - +1.94% (code 24)
-     - +1.75 to +7.76% (10 samples, codes 27 to 33)
+     - +3.07% (code 28)
+     - +3.93% (code 25)
+     - +0.19% (code 23)
+     - +1.70 to +4.74% (9 of 10 samples, codes 26 to 33; sample 4's loop aborts)
      - schematic, array extracted
      - trim
    * - Replica gm after trim (stretch)
      - within 4%
      - met
-     - missed, +5.77%
+     - met
      - met
      -
      - schematic, array extracted
      - trim
    * - Replica gm before trim, code 32 (reported only)
      - none
-     - +8.80%
-     - +10.15%
-     - +14.33%
+     - +8.79%
+     - +15.45%
+     - +14.30%
      -
      - schematic, array extracted
      - trim
    * - Channel unity-gain frequency after trim, every output
      - 334.4 to 425.6 kHz
      - 392.5 kHz
-     - 404.3 kHz
-     - 382.0 kHz
-     - 380.0 to 419.8 kHz (10 samples, 80 channels)
+     - 397.2 kHz
+     - 375.5 kHz
+     - @UGFSAMPLES@ (9 of 10 samples, 72 channels)
      - schematic, array extracted
      - trim
    * - Lock after each 10 us ramp, from the ramp's start
@@ -269,18 +274,19 @@ transistor loop at the same corner.
      - 1.21% (30 samples)
      - schematic, array extracted
      - match
-   * - Integrator loop phase margin, worse of its two states
+   * - Integrator loop phase margin, worst of its four states (phase 2 onto vg, hold, reset with
+       phase 2 onto vref and open)
      - 60 deg or more
-     - 65.7 deg
-     - 64.3 deg
-     - 62.5 deg
+     - 69.7 deg
+     - 71.8 deg
+     - 65.4 deg
      -
      - schematic
      - integrator_loop
    * - Output ripple per volt of 100 kHz supply ripple (stretch)
      - under 1%/V
-     - 0.42%/V
-     - 0.55%/V
+     - 0.39%/V
+     - 0.50%/V
      - 0.44%/V
      -
      - schematic, array extracted
@@ -453,14 +459,22 @@ Unmet and open items
 
    * - Item
      - Status and reason
+   * - gm within 2% after trim (the plan's aim)
+     - +3.07% at tt, +3.93% at ss_cold and +0.19% at ff_hot, and +1.55 to +4.45% at the
+       crossings. The comparator still balances above f x C by the one-sign terms of the design
+       notes' budget: the replica's charge (mirror lag, compression), the vg capacitor at the
+       chop reversals, plate A's parasitic, the packet lag and the latch's charge on vg
    * - gm within 4% after trim (stretch)
-     - Missed at ss_cold by +5.77%. The loop's own error of 3 to 6% comes from the packet gain
-       error of the integrator, which is largest where the integrator is slowest, and from the
-       replica mirror's lag at the chop reversals. The stretch row gates nothing
-   * - Integrator stability while held in reset
-     - The reset state keeps 31 degrees of phase margin at tt, 17.5 at ff_hot and 19.7 at ff,
-       85 C, 1.6 V, against 62 or more in the integrating and hold states, so it is not yet
-       shown stable with the same margin
+     - Met at the three corners, missed at the crossing ss_cold_2v0 (+4.45%) and in one of the
+       ten tt samples (+4.74%). The stretch row gates nothing
+   * - Mismatch sample 4
+     - The transistor loop of tt sample 4 stops at its first clock edge, where ngspice aborts the
+       transient. The cause is numerical and not yet found, so the two sample rows hold nine of
+       their ten values
+   * - Code margin at ff, 2.0 V, 85 C with the passives high
+     - The search locks at code 58, five codes from the top, where the plan asks for eight
+   * - Ten samples at ss_cold and ff_hot
+     - The make target that trims them is built but not yet run
    * - Replica output after lock
      - The replica's output floats once the integrator is off and moves vbp by about 0.1 mV for
        a few microseconds after lock
@@ -470,9 +484,9 @@ Unmet and open items
        rising. The startup bench's six ramps at the three corners lock within 1 code of the
        trim bench's codes
    * - Simulation cost
-     - A trim run takes about 8 CPU-minutes and a startup run about 20 at tt, against the plan's
-       6 and 15, and CI takes longer than its 45-minute and 200 CPU-minute aim. This bears on
-       verification time only, not on the circuit
+     - A trim run and a startup run at tt, and CI as a whole, take longer than the plan's 6 and
+       15 CPU-minutes and the specification's 30 minutes and about 150 CPU-minutes, as the README
+       gives. This bears on verification time only, not on the circuit
 
 No release is cut while any open item stands.
 

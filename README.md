@@ -147,46 +147,30 @@ The model and the logic have targets of their own:
 The loop benches run ngspice with `set xtrtol=3` and a 2.5 ns cap on the time step. The first
 cut needed a 0.5 ns cap with trtol at 1, because races in the retiming let kit flops and the
 latch resolve wrongly at longer steps. With the races out of the sequence, a trim run at tt at
-half the step gives the same decisions, code and gm. Profiled with `rusage all` over the first
-3 us of the typical loop, the change cut accepted points from 12,351 to 4,895, rejected points
-from 3,346 to 1,675 and iterations from 65,927 to 35,090. The SAR now waits three bit periods
-for the blocks to settle instead of four, which ends a search 1.6 us sooner.
+half the step gave the same decisions, code and gm (make half-step, on an earlier design).
 
-| Run at tt | First cut | Races fixed, first replica | Final design, in CI | Plan |
-|---|---|---|---|---|
-| One trim run, from en rising on a settled supply to the held-code measurements | 13.7 CPU-minutes | 6.1 CPU-minutes | 8.0 CPU-minutes in the loop's transient, with two short held decks after it | 6 |
-| One startup run, two supply ramps and searches | about 40 CPU-minutes | 14.2 CPU-minutes | 20.1 CPU-minutes | 15 |
-| Whole CI on 8 cores | 56 minutes, about 330 CPU-minutes | | 50.5 minutes, 264 CPU-minutes | 45 minutes, 200 CPU-minutes |
+The specification aims CI at 30 minutes on 8 cores, and a 2-core machine cuts CI off at 120
+minutes, so its whole CPU time should stay under about 150 CPU-minutes. This landing cut the
+loops in four ways. The SAR waits two bit periods after cal_en instead of three, as the
+settling bench shows, so each search ends 1.6 us sooner. The trim loop pauses when lock rises
+and runs only 2 us more, where it ran to a fixed 18.5 us. The startup bench drops its supply at
+28 us and keeps it off for 10 us, and ends at 67 us instead of 84. The two planted circuit
+faults that reran the model bench at three corners are aimed at the shortest benches that catch
+them, the swapped latch at the typical trim run and a short DAC bit at the DAC's own sweep. Two
+additions cost time. The held deck of each trim run now sweeps the channels' input common mode
+over 25 levels, about a minute of the run, and the faster integrator adds devices to every loop.
 
-The middle column was measured alone with `/usr/bin/time` on `signoff sim`, before the replica
-became the channel's copy. The last column comes from the clean-clone CI run at commit cfcd6b4
-(`/usr/bin/time` on `.ci/run`, and `rusage all` in the run folders for single runs), in which
-the trim runs shared the cores with each other and with the model bench. Of its CPU time, the
-thirteen trim runs took about 105 CPU-minutes of transient analysis, the three startup runs 60,
-the model bench's three transistor loops 24, and the planted faults, two of which run the model
-bench at three corners, with the remaining benches the other 75. The run before it, at commit
-847d953 with one fault fewer, took 46.2 minutes and 256 CPU-minutes, and the clean-clone CI run
-at commit 0478c01, whose changes since cfcd6b4 touch only documents, took 62.9 minutes and 299
-CPU-minutes, so the figure moves by a fifth from run to run on this machine. The clean-clone
-CI run at commit 195b53a took 45.2 minutes and 235 CPU-minutes, and the one at e2bd2b9, which
-changes only this section and the pending list, 46.8 minutes and 243. Both gave the gm after
-trim of cfcd6b4 at each corner. Since cfcd6b4 those commits changed no circuit or deck. They
-raised the guards below, merged the bench scripts' two table readers into one, reworded a
-planted fault's comment, and made the plotting script name run folders portably.
+| Run | Before, CI at commit f596d75 | Now, CI at commit 63849c8 | Target |
+|---|---|---|---|
+| One trim run at tt, loop transient | 8.0 CPU-minutes (at cfcd6b4) | @TRIM@ | 6 CPU-minutes |
+| One startup run at tt | 20.1 CPU-minutes (at cfcd6b4) | @STARTUP@ | 15 CPU-minutes |
+| Whole CI on 8 cores, empty HOME | 46 minutes, 240 CPU-minutes | @CI@ | 30 minutes, 150 CPU-minutes |
 
-Both loop benches stay under half of their guards, but they and CI are over the plan's figures.
-Five attempts to cut them are recorded in the design notes: the races out with a longer step,
-looser time-step control, the KLU solver, Gear integration and device bypass. Gear integration
-doubled the run time, and the other three broke the search, so the design keeps the first. On
-a 2-core machine this CI would take about 120 to 150 minutes, at or over a 120-minute cut-off,
-and the three figures stand in the pending list.
+@RUNTIME_TEXT@
 
 The guards on the loop benches (`minutes` in signoff/arkose_bias.toml) are 120 minutes for the
-startup, model and other whole-loop recorded runs and 90 for trim and random_start. They were
-raised from 60 and 45 after a clean-clone CI run at commit af993cb, on a day when this machine
-ran slowly, spent 3,803 s on the specification stage alone, with startup runs of 44 to 48
-minutes and trim loops of 13 to 19 minutes of transient. A guard only stops a hung run; the run
-times themselves stay pending above.
+startup, model and other whole-loop recorded runs and 90 for trim and random_start. A guard
+only stops a hung run; the run times themselves stand in the pending list.
 
 ## Files
 
