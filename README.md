@@ -38,16 +38,18 @@ Every transistor figure below comes from a simulation of the transistor netlists
 co-simulated. The distribution array is simulated from its extracted layout (capacitance only)
 and every other block from its schematic, which carries estimated wire loads. Mismatch figures
 use signoff's fixed seeds at tt. The figures are those of the `signoff run` of CI on a clean
-clone at commit cfcd6b4, which ended in SIGNOFF OPEN with every row of the specification met.
-The datasheet gives the same run's figures in more detail.
+clone at commit 63849c8. Every row of the specification is met where it was measured, but the
+loop of tt mismatch sample 4 aborts in ngspice at its first clock edge, so the two sample rows
+hold nine of their ten values and stand in `signoff/pending` with the other open items. The
+datasheet gives the same run's figures in more detail.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| gm after trim, error from f x C of the capacitor's own value | within 8% | +3.08% (code 28) | +5.77% (code 26) | +1.94% (code 24) | trim |
-| gm after trim, 10 mismatch samples | within 8% | +1.75 to +7.76% | | | trim |
-| gm after trim (stretch) | within 4% | met | missed, +5.77% | met | trim |
-| gm before trim, code 32 (reported only) | none | +8.80% | +10.15% | +14.33% | trim |
-| Channel unity-gain frequency after trim | 334.4 to 425.6 kHz | 392.5 kHz | 404.3 kHz | 382.0 kHz | trim |
+| gm after trim, error from f x C of the capacitor's own value | within 8% | +3.07% (code 28) | +3.93% (code 25) | +0.19% (code 23) | trim |
+| gm after trim, 10 mismatch samples | within 8% | +1.70 to +4.74% (9 of 10, sample 4 aborts) | | | trim |
+| gm after trim (stretch) | within 4% | met | met | met | trim |
+| gm before trim, code 32 (reported only) | none | +8.79% | +15.45% | +14.30% | trim |
+| Channel unity-gain frequency after trim | 334.4 to 425.6 kHz | 392.5 kHz | 397.2 kHz | 375.5 kHz | trim |
 | Channel unity-gain frequency, 10 mismatch samples | 334.4 to 425.6 kHz | 380.0 to 419.8 kHz | | | trim |
 | Lock after each 10 us ramp, from the ramp's start | 30 us or less | 22.6 us (codes 28, 28) | 24.7 us (codes 25, 26) | 21.4 us (codes 23, 24) | startup |
 | Least output current, mean from 1 to 2 us after each lock | 1.2 uA or more | 2.50 uA | 2.40 uA | 2.54 uA | startup |
@@ -55,7 +57,7 @@ The datasheet gives the same run's figures in more detail.
 | Reference core current 10 us after each ramp | 1.0 uA or more | 2.02 uA | 1.60 uA | 2.63 uA | ref_startup |
 | Output shift, vdda 1.6 to 2.0 V, code 0, 32, 63, output at 0.45 and 1.2 V | under 2% | 0.193% | 0.182% | 0.230% | supply |
 | Output mismatch sigma, code 32, 30 samples | 2% or less | 1.21% | | | match |
-| Integrator loop phase margin, worse state | 60 deg or more | 65.7 deg | 64.3 deg | 62.5 deg | integrator_loop |
+| Integrator loop phase margin, worst of four states | 60 deg or more | 69.7 deg | 71.8 deg | 65.4 deg | integrator_loop |
 | Output ripple per volt of 100 kHz supply ripple (stretch) | under 1%/V | 0.42%/V | 0.55%/V | 0.44%/V | ripple |
 | Model's trim code against the transistor loop's (model and schematic) | 1 LSB or less | 0 (28, 28) | 0 (26, 26) | 0 (24, 24) | model |
 
