@@ -116,8 +116,8 @@ decides one bit in each following period. Each decision integrates the differenc
 capacitor's current over 12 clock periods, with the step chopped so that offsets cancel. After
 the sixth bit a half-LSB unit rounds the code, lock rises and the outputs keep their current.
 
-On a 10 us supply ramp from 0 V, lock rises 21 to 25 us after the ramp's start over the three
-corners. If vdda falls far enough for ref_ok to drop, the SAR resets, lock falls and the search
+On a 10 us supply ramp from 0 V, lock rises 19.7 to 23.1 us after the ramp's start over the
+three corners. If vdda falls far enough for ref_ok to drop, the SAR resets, lock falls and the search
 runs again when the supply returns. On a slower ramp the search starts only once the headroom
 is there. A 60 us ramp at ff_hot locks 53.0 us after the ramp's start, at the same code as the
 trim bench.
@@ -228,9 +228,9 @@ transistor loop at the same corner.
      - trim
    * - Lock after each 10 us ramp, from the ramp's start
      - 30 us or less
-     - 22.6 us (codes 28, 28)
-     - 24.7 us (codes 25, 26)
-     - 21.4 us (codes 23, 24)
+     - 21.0 us (codes 28, 29)
+     - 23.1 us (codes 25, 25)
+     - 19.8 us (codes 24, 24)
      -
      - schematic, array extracted
      - startup
@@ -238,7 +238,7 @@ transistor loop at the same corner.
      - 1.2 uA or more
      - 2.50 uA
      - 2.40 uA
-     - 2.54 uA
+     - 2.61 uA
      -
      - schematic, array extracted
      - startup
@@ -252,9 +252,9 @@ transistor loop at the same corner.
      - ref_startup
    * - vdda current after lock, outputs and logic excluded
      - 40 uA or less at tt
-     - 20.7 uA
-     - 18.2 uA (1)
-     - 25.8 uA (1)
+     - 22.6 uA
+     - 20.0 uA (1)
+     - 27.9 uA (1)
      -
      - schematic, array extracted
      - startup
@@ -302,8 +302,8 @@ transistor loop at the same corner.
    * - Model's trim code against the transistor loop's
      - within 1 LSB
      - 0 LSB (28, 28)
-     - 0 LSB (26, 26)
-     - 0 LSB (24, 24)
+     - 0 LSB (25, 25)
+     - 0 LSB (23, 23)
      -
      - model against schematic, array extracted
      - model

@@ -51,15 +51,15 @@ datasheet gives the same run's figures in more detail.
 | gm before trim, code 32 (reported only) | none | +8.79% | +15.45% | +14.30% | trim |
 | Channel unity-gain frequency after trim | 334.4 to 425.6 kHz | 392.5 kHz | 397.2 kHz | 375.5 kHz | trim |
 | Channel unity-gain frequency, 10 mismatch samples | 334.4 to 425.6 kHz | 380.0 to 419.8 kHz | | | trim |
-| Lock after each 10 us ramp, from the ramp's start | 30 us or less | 22.6 us (codes 28, 28) | 24.7 us (codes 25, 26) | 21.4 us (codes 23, 24) | startup |
-| Least output current, mean from 1 to 2 us after each lock | 1.2 uA or more | 2.50 uA | 2.40 uA | 2.54 uA | startup |
-| vdda current after lock, outputs and logic excluded | 40 uA or less at tt | 20.7 uA | 18.2 uA | 25.8 uA | startup |
+| Lock after each 10 us ramp, from the ramp's start | 30 us or less | 21.0 us (codes 28, 29) | 23.1 us (codes 25, 25) | 19.8 us (codes 24, 24) | startup |
+| Least output current, mean from 1 to 2 us after each lock | 1.2 uA or more | 2.50 uA | 2.40 uA | 2.61 uA | startup |
+| vdda current after lock, outputs and logic excluded | 40 uA or less at tt | 22.6 uA | 20.0 uA | 27.9 uA | startup |
 | Reference core current 10 us after each ramp | 1.0 uA or more | 2.02 uA | 1.60 uA | 2.63 uA | ref_startup |
 | Output shift, vdda 1.6 to 2.0 V, code 0, 32, 63, output at 0.45 and 1.2 V | under 2% | 0.193% | 0.182% | 0.230% | supply |
 | Output mismatch sigma, code 32, 30 samples | 2% or less | 1.21% | | | match |
 | Integrator loop phase margin, worst of four states | 60 deg or more | 69.7 deg | 71.8 deg | 65.4 deg | integrator_loop |
 | Output ripple per volt of 100 kHz supply ripple (stretch) | under 1%/V | 0.42%/V | 0.55%/V | 0.44%/V | ripple |
-| Model's trim code against the transistor loop's (model and schematic) | 1 LSB or less | 0 (28, 28) | 0 (26, 26) | 0 (24, 24) | model |
+| Model's trim code against the transistor loop's (model and schematic) | 1 LSB or less | 0 (28, 28) | 0 (25, 25) | 0 (23, 23) | model |
 
 The specification bounds the supply current at tt alone, so its values at ss_cold and ff_hot
 are printed by the same run's startup bench but held to no limit. The logic rows run once, at
@@ -164,11 +164,19 @@ over 25 levels, about a minute of the run, and the faster integrator adds device
 
 | Run | Before, CI at commit f596d75 | Now, CI at commit 63849c8 | Target |
 |---|---|---|---|
-| One trim run at tt, loop transient | 8.0 CPU-minutes (at cfcd6b4) | @TRIM@ | 6 CPU-minutes |
-| One startup run at tt | 20.1 CPU-minutes (at cfcd6b4) | @STARTUP@ | 15 CPU-minutes |
+| One trim run at tt, loop transient | 8.0 CPU-minutes (at cfcd6b4); 27,103 accepted points at 743f42d | 16.1 CPU-minutes, 24,590 accepted points | 6 CPU-minutes |
+| One startup run at tt | 20.1 CPU-minutes (at cfcd6b4) | 40.6 CPU-minutes, 71,030 accepted points | 15 CPU-minutes |
 | Whole CI on 8 cores, empty HOME | 46 minutes, 240 CPU-minutes | @CI@ | 30 minutes, 150 CPU-minutes |
 
-@RUNTIME_TEXT@
+The CPU-minutes of the two columns do not compare directly. This machine ran slower per
+accepted time point on the day of the new run: the typical trim loop took 39 ms per accepted
+point in CI here, where the run at cfcd6b4 took about 17 ms. The accepted points do compare, and
+the typical loop's fell by 9%, from 27,103 (commit 743f42d, run alone) to 24,590. The loops'
+transients in CI took 199 CPU-minutes for the thirteen trim runs and about 38 for each startup
+run (37.5 to 40.6), so the whole CPU time stays far over the 150 CPU-minute aim on this machine, and the three
+run-time figures stand in the pending list with the best figures above. The lever left is the
+cost of each time point: the clock generator's delay line and the co-simulated logic are
+evaluated at every step, searching or not.
 
 The guards on the loop benches (`minutes` in signoff/arkose_bias.toml) are 120 minutes for the
 startup, model and other whole-loop recorded runs and 90 for trim and random_start. A guard
