@@ -223,7 +223,7 @@ transistor loop at the same corner.
      - 392.5 kHz
      - 397.2 kHz
      - 375.5 kHz
-     - @UGFSAMPLES@ (9 of 10 samples, 72 channels)
+     - 378.9 to 410.7 kHz (9 of 10 samples, 72 channels)
      - schematic, array extracted
      - trim
    * - Lock after each 10 us ramp, from the ramp's start
@@ -286,7 +286,7 @@ transistor loop at the same corner.
    * - Output ripple per volt of 100 kHz supply ripple (stretch)
      - under 1%/V
      - 0.39%/V
-     - 0.50%/V
+     - 0.52%/V
      - 0.44%/V
      -
      - schematic, array extracted

@@ -50,7 +50,7 @@ datasheet gives the same run's figures in more detail.
 | gm after trim (stretch) | within 4% | met | met | met | trim |
 | gm before trim, code 32 (reported only) | none | +8.79% | +15.45% | +14.30% | trim |
 | Channel unity-gain frequency after trim | 334.4 to 425.6 kHz | 392.5 kHz | 397.2 kHz | 375.5 kHz | trim |
-| Channel unity-gain frequency, 10 mismatch samples | 334.4 to 425.6 kHz | 380.0 to 419.8 kHz | | | trim |
+| Channel unity-gain frequency, 10 mismatch samples | 334.4 to 425.6 kHz | 378.9 to 410.7 kHz (9 of 10) | | | trim |
 | Lock after each 10 us ramp, from the ramp's start | 30 us or less | 21.0 us (codes 28, 29) | 23.1 us (codes 25, 25) | 19.8 us (codes 24, 24) | startup |
 | Least output current, mean from 1 to 2 us after each lock | 1.2 uA or more | 2.50 uA | 2.40 uA | 2.61 uA | startup |
 | vdda current after lock, outputs and logic excluded | 40 uA or less at tt | 22.6 uA | 20.0 uA | 27.9 uA | startup |
@@ -58,7 +58,7 @@ datasheet gives the same run's figures in more detail.
 | Output shift, vdda 1.6 to 2.0 V, code 0, 32, 63, output at 0.45 and 1.2 V | under 2% | 0.193% | 0.182% | 0.230% | supply |
 | Output mismatch sigma, code 32, 30 samples | 2% or less | 1.21% | | | match |
 | Integrator loop phase margin, worst of four states | 60 deg or more | 69.7 deg | 71.8 deg | 65.4 deg | integrator_loop |
-| Output ripple per volt of 100 kHz supply ripple (stretch) | under 1%/V | 0.42%/V | 0.55%/V | 0.44%/V | ripple |
+| Output ripple per volt of 100 kHz supply ripple (stretch) | under 1%/V | 0.39%/V | 0.52%/V | 0.44%/V | ripple |
 | Model's trim code against the transistor loop's (model and schematic) | 1 LSB or less | 0 (28, 28) | 0 (25, 25) | 0 (23, 23) | model |
 
 The specification bounds the supply current at tt alone, so its values at ss_cold and ff_hot
@@ -85,7 +85,8 @@ lock flop left out of the SAR's reset, aimed at the reset test; bit 4 of the tri
 fifteen units instead of sixteen, aimed at the DAC's own sweep and the project's row dac_dnl
 (every step within half an LSB); and the decision latch's inputs swapped at the top level,
 aimed at the typical trim run's row function_tt. The fifth, the drawn array's left dummy gate
-landing on idac, belongs to the array's configuration and its LVS. @FAULTS@
+landing on idac, belongs to the array's configuration and its LVS. In the CI run at commit 63849c8 all four of this configuration were caught, in 807 s of
+the run, and the array's by its own configuration.
 
 Runs kept outside CI are make targets that write their record, with the commit that made it,
 under `benches/records/`. The targets refuse a tree with local changes. Records older than the
@@ -166,7 +167,7 @@ over 25 levels, about a minute of the run, and the faster integrator adds device
 |---|---|---|---|
 | One trim run at tt, loop transient | 8.0 CPU-minutes (at cfcd6b4); 27,103 accepted points at 743f42d | 16.1 CPU-minutes, 24,590 accepted points | 6 CPU-minutes |
 | One startup run at tt | 20.1 CPU-minutes (at cfcd6b4) | 40.6 CPU-minutes, 71,030 accepted points | 15 CPU-minutes |
-| Whole CI on 8 cores, empty HOME | 46 minutes, 240 CPU-minutes | @CI@ | 30 minutes, 150 CPU-minutes |
+| Whole CI on 8 cores, empty HOME | 46 minutes, 240 CPU-minutes | 73.7 minutes, 430 CPU-minutes | 30 minutes, 150 CPU-minutes |
 
 The CPU-minutes of the two columns do not compare directly. This machine ran slower per
 accepted time point on the day of the new run: the typical trim loop took 39 ms per accepted
