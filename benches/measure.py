@@ -336,15 +336,15 @@ def common_mode_range(levels, worst_pairs, low, high, centre):
     return levels[first], levels[last]
 
 
-def read_before(time, signal, reference, spans, events, lead):
-    # Read signal less reference a lead before the first event after each span's end
+def read_before(time, signal, reference, spans, events, advance):
+    # Read signal less reference an advance before the first event after each span's end
     results = []
     for start, end in spans:
         later = [instant for instant in events if instant > end]
         if not later:
             raise MeasureError(f"no event follows the span ending at {end:.4g} s")
-        if later[0] - lead < end:
-            raise MeasureError(f"the event at {later[0]:.4g} s comes within the lead of the span's end")
-        read = later[0] - lead
+        if later[0] - advance < end:
+            raise MeasureError(f"the event at {later[0]:.4g} s comes within the advance of the span's end")
+        read = later[0] - advance
         results.append(value_at(time, signal, read) - value_at(time, reference, read))
     return results
