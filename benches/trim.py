@@ -16,7 +16,7 @@ EN_RISE_US = 0.5
 SETTLE_AFTER_LOCK_US = 1.5
 SENTINEL_WINDOW_US = 0.2
 SENTINEL_LIMIT_MV = 0.2
-STROBE_LEAD_NS = 1.0
+STROBE_ADVANCE_NS = 1.0
 CHANNELS = 8
 DECIDED_BITS = 6
 
@@ -148,7 +148,7 @@ def loop_figures(wave, vdd):
     # the virtual ground's capacitor gives its lag back to Cint.
     strobes = crossings(time, wave["v(xdut.strobe)"], half, rising=True)
     results = read_before(time, wave["v(xdut.vout)"], wave["v(xdut.vg)"], spans, strobes,
-                          STROBE_LEAD_NS * 1e-9)
+                          STROBE_ADVANCE_NS * 1e-9)
 
     # Compare vout at each window's end with vout 10 ns later
     drift = 0.0
