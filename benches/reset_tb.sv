@@ -39,6 +39,7 @@ module reset_tb;
         .clk_int    (clk_int),
         .en         (en),
         .ref_ok     (ref_ok),
+        .recal      (1'b0),
         .dec        (dec),
         .trim       (trim),
         .lock       (lock),
@@ -49,7 +50,9 @@ module reset_tb;
         .flip_req   (flip_req),
         .swap_req   (swap_req),
         .strobe_req (strobe_req),
-        .chop       (chop)
+        .chop       (chop),
+        .up         (),
+        .down       ()
     );
 
     assign outputs = {trim, lock, cal_en, rst_req, dump_req, run_req, flip_req, swap_req,

@@ -10,7 +10,7 @@ Vclk clk_src 0 PULSE(0 {vdd} 50n 1n 1n 49n 100n)
 Rclk clk_src clk 50
 
 * Device under test, the outputs held at a channel diode's level
-Xdut vdda vddd 0 en clk outputs outputs outputs outputs outputs outputs outputs outputs
+Xdut vdda vddd 0 en 0 clk outputs outputs outputs outputs outputs outputs outputs outputs
 + trim0 trim1 trim2 trim3 trim4 trim5 lock arkose_bias
 Voutputs outputs 0 1.0
 Clock lock 0 20f

@@ -23,7 +23,7 @@ Vclk clk_src 0 PULSE(0 {vdd} 50n 1n 1n 49n 100n)
 Rclk clk_src clk 50
 
 * Keep the device order of the held deck, so that a mismatch sample is the same chip in both
-Xdut vdda vddd 0 en clk iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
+Xdut vdda vddd 0 en 0 clk iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
 + trim0 trim1 trim2 trim3 trim4 trim5 lock arkose_bias
 Clock lock 0 20f
 Xloads vddch 0 iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 cm ab_channel_bank

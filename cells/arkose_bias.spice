@@ -1,6 +1,6 @@
 * ARKOSE-BIAS top level
 
-.subckt arkose_bias vdda vddd vss en clk iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
+.subckt arkose_bias vdda vddd vss en recal clk iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
 + trim0 trim1 trim2 trim3 trim4 trim5 lock
 
 * Bias chain
@@ -18,8 +18,8 @@ Xlat vdda vss cal_en strobe vout vg dec ab_latch
 * Timing and search
 Xclk vdda vss clk cal_en rst_req dump_req run_req flip_req swap_req strobe_req
 + clk_int p1 p1b p1s p1sb p2 p2b rst dump flip swap strobe ab_clockgen
-Xlog vddd vss clk_int en ref_ok dec trim0 trim1 trim2 trim3 trim4 trim5 lock cal_en
-+ rst_req dump_req run_req flip_req swap_req strobe_req chop ab_logic
+Xlog vddd vss clk_int en ref_ok recal dec trim0 trim1 trim2 trim3 trim4 trim5 lock cal_en
++ rst_req dump_req run_req flip_req swap_req strobe_req chop up down ab_logic
 
 * Estimated wire loads of the nets between blocks
 * Land vbp's wiring on vdda, since it runs over a vdda-tied shield against supply ripple

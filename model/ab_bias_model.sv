@@ -67,6 +67,7 @@ module ab_bias_model (
         .clk_int    (clk_int),
         .en         (en),
         .ref_ok     (ref_ok),
+        .recal      (1'b0),
         .dec        (dec),
         .trim       (trim),
         .lock       (lock),
@@ -77,7 +78,9 @@ module ab_bias_model (
         .flip_req   (flip_req),
         .swap_req   (swap_req),
         .strobe_req (strobe_req),
-        .chop       (chop)
+        .chop       (chop),
+        .up         (),
+        .down       ()
     );
 
 endmodule

@@ -4,11 +4,15 @@ module ab_sar #(
     // Wait two bit periods after cal_en before the first decision. The window that starts one
     // period after cal_en still clips at ss, -20 C, while the one after two reads within the
     // period-to-period scatter of the settled windows (settling bench).
-    parameter logic [3:0] SETTLE_PERIODS = 4'd2
+    parameter logic [3:0]  SETTLE_PERIODS = 4'd2,
+
+    // Run one background check every 1,024 bit periods (1.64 ms) while recal is high
+    parameter int unsigned RECAL_PERIODS = 1024
 ) (
     input  logic       clk_int,
     input  logic       en,
     input  logic       ref_ok,
+    input  logic       recal,
     input  logic       dec,
     output logic [5:0] trim,
     output logic       lock,
@@ -19,24 +23,67 @@ module ab_sar #(
     output logic       flip_req,
     output logic       swap_req,
     output logic       strobe_req,
-    output logic       chop
+    output logic       chop,
+    output logic       up,
+    output logic       down
 );
 
     localparam logic [5:0] FIRST_TRIAL = 6'b100000;
     localparam logic [3:0] LAST_PERIOD = SETTLE_PERIODS + 4'd5;
+    localparam logic [3:0] WINDOW_A = SETTLE_PERIODS;
+    localparam logic [3:0] WINDOW_B = SETTLE_PERIODS + 4'd1;
+    localparam int unsigned INTERVAL_CLOCKS = RECAL_PERIODS * 16;
+    localparam int INTERVAL_BITS = $clog2(INTERVAL_CLOCKS + 1);
+    localparam logic [INTERVAL_BITS-1:0] INTERVAL_LAST = INTERVAL_BITS'(INTERVAL_CLOCKS - 1);
+    localparam logic [5:0] LOST_LIMIT = 6'd32;
 
-    logic       reset_n_raw;
-    logic       reset_n;
-    logic [1:0] sync;
-    logic [3:0] count;
-    logic [3:0] period;
-    logic [5:0] code;
-    logic [2:0] bit_index;
-    logic [5:0] decided;
-    logic [3:0] count_next;
+    logic                     reset_n_raw;
+    logic                     reset_n;
+    logic [1:0]               sync;
+    logic [1:0]               ref_ok_sync;
+    logic [1:0]               recal_sync;
+    logic                     ref_ok_held;
+    logic                     recal_held;
+    logic [5:0]               lost;
+    logic                     holding;
+    logic [3:0]               count;
+    logic [3:0]               period;
+    logic [5:0]               code;
+    logic [2:0]               bit_index;
+    logic [5:0]               decided;
+    logic [3:0]               count_next;
+    logic                     checking;
+    logic                     gm_low;
+    logic [INTERVAL_BITS-1:0] interval;
+
+    // Synchronise ref_ok and recal, reset by en alone
+    always_ff @(posedge clk_int or negedge en) begin
+        if (!en) begin
+            ref_ok_sync <= 2'b00;
+            recal_sync  <= 2'b00;
+        end else begin
+            ref_ok_sync <= {ref_ok_sync[0], ref_ok};
+            recal_sync  <= {recal_sync[0], recal};
+        end
+    end
+
+    assign ref_ok_held = ref_ok_sync[1];
+    assign recal_held = recal_sync[1];
+
+    // Count the clocks of a lost ref_ok, up to two bit periods
+    always_ff @(posedge clk_int or negedge en) begin
+        if (!en)                   lost <= 6'd0;
+        else if (ref_ok_held)      lost <= 6'd0;
+        else if (lost != LOST_LIMIT) lost <= lost + 6'd1;
+    end
+
+    // Hold the locked code through a short loss of ref_ok while recal is high.
+    // A check must not reset the SAR, since a new search would walk every channel through
+    // the trial codes. With recal low, ref_ok resets the SAR at once, as it always has.
+    assign holding = lock & recal_held & (lost != LOST_LIMIT);
 
     // Assert reset at once, release it through two flops
-    assign reset_n_raw = en & ref_ok;
+    assign reset_n_raw = en & (ref_ok | holding);
 
     always_ff @(posedge clk_int or negedge reset_n_raw) begin
         if (!reset_n_raw) sync <= 2'b00;
@@ -56,7 +103,7 @@ module ab_sar #(
         if (bit_index != 3'd0) decided[bit_index - 3'd1] = 1'b1;
     end
 
-    // Step the count, the period and the search.
+    // Step the count, the period, the search and the checks.
     // The clock generator retimes each request on an edge of its delay line, so every
     // request here changes at the clock edge, while the delay line is idle.
     always_ff @(posedge clk_int or negedge reset_n) begin
@@ -73,7 +120,27 @@ module ab_sar #(
             swap_req   <= 1'b0;
             strobe_req <= 1'b0;
             chop       <= 1'b0;
-        end else if (!lock) begin
+            up         <= 1'b0;
+            down       <= 1'b0;
+            checking   <= 1'b0;
+            gm_low     <= 1'b0;
+            interval   <= '0;
+        end else if (lock && !ref_ok_held) begin
+
+            // Abort a check at once on a lost ref_ok, keeping the code and lock
+            cal_en     <= 1'b0;
+            rst_req    <= 1'b0;
+            dump_req   <= 1'b0;
+            run_req    <= 1'b0;
+            flip_req   <= 1'b0;
+            swap_req   <= 1'b0;
+            strobe_req <= 1'b0;
+            chop       <= 1'b0;
+            up         <= 1'b0;
+            down       <= 1'b0;
+            checking   <= 1'b0;
+            interval   <= '0;
+        end else if (!lock || checking) begin
             if (!cal_en) begin
                 cal_en   <= 1'b1;
                 count    <= 4'd0;
@@ -100,11 +167,39 @@ module ab_sar #(
                 if (count == 4'd15) begin
                     period <= period + 4'd1;
 
-                    if (period >= SETTLE_PERIODS) code <= decided;
+                    if (!lock) begin
 
-                    // Hold the code and stop the sequence after bit 0
-                    if (period == LAST_PERIOD) begin
-                        lock       <= 1'b1;
+                        // Search
+                        if (period >= SETTLE_PERIODS) code <= decided;
+
+                        // Hold the code and stop the sequence after bit 0
+                        if (period == LAST_PERIOD) begin
+                            lock       <= 1'b1;
+                            cal_en     <= 1'b0;
+                            rst_req    <= 1'b0;
+                            dump_req   <= 1'b0;
+                            run_req    <= 1'b0;
+                            flip_req   <= 1'b0;
+                            swap_req   <= 1'b0;
+                            strobe_req <= 1'b0;
+                            chop       <= 1'b0;
+                        end
+                    end else if (period == WINDOW_A) begin
+
+                        // Keep window A's verdict, run window B with down
+                        gm_low <= !dec;
+                        up     <= 1'b0;
+                        down   <= 1'b1;
+                    end else if (period == WINDOW_B) begin
+
+                        // Step one code toward the balance, or hold inside the band
+                        if (gm_low) begin
+                            if (code != 6'd63) code <= code + 6'd1;
+                        end else if (dec) begin
+                            if (code != 6'd0) code <= code - 6'd1;
+                        end
+
+                        // End the check
                         cal_en     <= 1'b0;
                         rst_req    <= 1'b0;
                         dump_req   <= 1'b0;
@@ -113,9 +208,25 @@ module ab_sar #(
                         swap_req   <= 1'b0;
                         strobe_req <= 1'b0;
                         chop       <= 1'b0;
+                        down       <= 1'b0;
+                        checking   <= 1'b0;
+                        interval   <= '0;
                     end
                 end
             end
+        end else if (!recal_held) begin
+
+            // Idle with recal low, as before the mode existed
+            interval <= '0;
+        end else if (interval != INTERVAL_LAST) begin
+            interval <= interval + 1'b1;
+        end else begin
+
+            // Start a check, up on through the settling periods and window A
+            checking <= 1'b1;
+            period   <= 4'd0;
+            up       <= 1'b1;
+            interval <= '0;
         end
     end
 

@@ -5,8 +5,8 @@
 module ab_sar_random_cosim #(
     parameter int unsigned SEED = 1
 ) (
-    input  logic [3:0]  in_bits,
-    output logic [14:0] out_bits
+    input  logic [4:0]  in_bits,
+    output logic [16:0] out_bits
 );
 
     ab_sar_cosim core (
@@ -38,6 +38,14 @@ module ab_sar_random_cosim #(
         core.sar.swap_req   = 1'(draw(11));
         core.sar.strobe_req = 1'(draw(12));
         core.sar.chop       = 1'(draw(13));
+        core.sar.up         = 1'(draw(14));
+        core.sar.down       = 1'(draw(15));
+        core.sar.checking   = 1'(draw(16));
+        core.sar.gm_low     = 1'(draw(17));
+        core.sar.lost       = 6'(draw(18));
+        core.sar.ref_ok_sync = 2'(draw(19));
+        core.sar.recal_sync = 2'(draw(20));
+        core.sar.interval   = $bits(core.sar.interval)'(draw(21));
     end
 
 endmodule

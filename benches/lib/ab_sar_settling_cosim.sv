@@ -3,27 +3,30 @@
 // Wait eight bit periods before the first decision, so that the settling bench reads
 // eight windows at the first trial code.
 module ab_sar_settling_cosim (
-    input  logic [3:0]  in_bits,
-    output logic [14:0] out_bits
+    input  logic [4:0]  in_bits,
+    output logic [16:0] out_bits
 );
 
     ab_sar #(
         .SETTLE_PERIODS (4'd8)
     ) sar (
-        .clk_int    (in_bits[3]),
-        .en         (in_bits[2]),
-        .ref_ok     (in_bits[1]),
+        .clk_int    (in_bits[4]),
+        .en         (in_bits[3]),
+        .ref_ok     (in_bits[2]),
+        .recal      (in_bits[1]),
         .dec        (in_bits[0]),
-        .trim       (out_bits[14:9]),
-        .lock       (out_bits[8]),
-        .cal_en     (out_bits[7]),
-        .rst_req    (out_bits[6]),
-        .dump_req   (out_bits[5]),
-        .run_req    (out_bits[4]),
-        .flip_req   (out_bits[3]),
-        .swap_req   (out_bits[2]),
-        .strobe_req (out_bits[1]),
-        .chop       (out_bits[0])
+        .trim       (out_bits[16:11]),
+        .lock       (out_bits[10]),
+        .cal_en     (out_bits[9]),
+        .rst_req    (out_bits[8]),
+        .dump_req   (out_bits[7]),
+        .run_req    (out_bits[6]),
+        .flip_req   (out_bits[5]),
+        .swap_req   (out_bits[4]),
+        .strobe_req (out_bits[3]),
+        .chop       (out_bits[2]),
+        .up         (out_bits[1]),
+        .down       (out_bits[0])
     );
 
 endmodule
