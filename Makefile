@@ -139,6 +139,15 @@ datasheet-plots: rtl layout layout-plot
 	$$(python3 -c "import matplotlib" 2>/dev/null && echo python3 || echo $(PLOT_VENV)/bin/python) \
 	  doc/plots.py $(PLOT_RUN) --name "$(PLOT_RUN_NAME)" --benches $(PLOT_BUILD) --out doc/plots
 
+# Write the README's and the datasheet's results tables from one sign-off run, for example
+# make results-tables RESULTS_RUN=build/signoff/arkose_bias RESULTS_RUN_NAME="CI at commit abc1234"
+RESULTS_RUN ?= build/signoff/arkose_bias
+RESULTS_RUN_NAME ?=
+.PHONY: results-tables
+results-tables:
+	@test -n "$(RESULTS_RUN_NAME)" || { echo "results: name the run with RESULTS_RUN_NAME"; exit 1; }
+	$(PYTHON) doc/results_tables.py $(RESULTS_RUN) --name "$(RESULTS_RUN_NAME)"
+
 # Run the model bench at one corner, for example make bench-model CORNER=ss_cold
 .PHONY: bench-model bench-logic
 bench-model: rtl layout
