@@ -66,6 +66,19 @@ RECORD_HEADER = echo "Recorded by make $@ at commit $$(git rev-parse --short HEA
 .PHONY: crossings crossings-trim recorded-runs half-step random-start samples-corners clean-tree
 
 # Refuse to record on a tree with local changes, so that each record names the code that made it
+# Run the background check at ss_cold and ff_hot, which CI runs at tt only
+.PHONY: recal-corners recal-tracking
+recal-corners: rtl layout clean-tree
+	@mkdir -p $(RECORDS)
+	{ $(RECORD_HEADER); signoff sim $(CONFIG) recal --corner ss_cold,ff_hot -j 2 --out build/recal_corners 2>&1; } \
+	  | tee $(RECORDS)/recal_corners.txt
+
+# Step the bench clock from 10.0 to 10.3 MHz after lock and dip vdda during a later check, tt
+recal-tracking: rtl layout clean-tree
+	@mkdir -p $(RECORDS)
+	{ $(RECORD_HEADER); signoff sim $(CONFIG) recal_tracking --corner tt --out build/recal_tracking 2>&1; } \
+	  | tee $(RECORDS)/recal_tracking.txt
+
 clean-tree:
 	@git diff --quiet HEAD || { echo "make: commit or stash local changes before recording" >&2; exit 1; }
 
