@@ -20,6 +20,7 @@ module logic_tb;
     real        temperature;
     logic       en;
     logic       clk;
+    logic       recal;
     logic [5:0] trim;
     logic       lock;
     logic       ref_ok;
@@ -35,6 +36,7 @@ module logic_tb;
         .temperature  (temperature),
         .en           (en),
         .clk          (clk),
+        .recal        (recal),
         .trim         (trim),
         .lock         (lock),
         .ref_ok       (ref_ok),
@@ -158,6 +160,7 @@ module logic_tb;
     initial begin
         vdda = SUPPLY;
         temperature = 27.0;
+        recal = 1'b0;
         en = 1'b0;
         #(LOW_NS);
 

@@ -29,6 +29,7 @@ module model_tb;
         .temperature  (temperature),
         .en           (en),
         .clk          (clk),
+        .recal        (1'b0),
         .trim         (trim),
         .lock         (lock),
         .ref_ok       (ref_ok),

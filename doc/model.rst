@@ -25,7 +25,9 @@ corner being judged. The parameters are never committed.
        on the rise and release on the fall, the current check's trip with vbp forced from the
        bench, core current from -20 C to 85 C, delay from en to the current check
    * - ``ab_trim_dac_model``
-     - Replica tail current against code, half unit on at lock, scaled with the core current
+     - Channels' tail current against code, half unit on at lock, scaled with the core
+       current, and the replica's tail, which a background check moves from the channels' by
+       ``RECAL_OFFSET_LSB`` (0.75 of the mean LSB) up with up and down with down
      - Tail current at all 64 codes with the half unit off and on
    * - ``ab_replica_model``
      - gm against tail current, the mean of the two mirror-swap states
@@ -36,7 +38,7 @@ corner being judged. The parameters are never committed.
      - Switched capacitor's own capacitance, balance ratio and window gain from two windows of
        the transistor calibration core, latch preamplifier offset
    * - ``ab_bias_model``
-     - Connects the four blocks to ``rtl/ab_sar.sv`` and the clock
+     - Connects the four blocks to ``rtl/ab_sar.sv``, the clock and recal
      - None
 
 The balance ratio is the gm at which a transistor window ends with vout at vg, divided by

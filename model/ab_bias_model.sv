@@ -2,11 +2,14 @@
 
 `timescale 1ns / 1ps
 
-module ab_bias_model (
+module ab_bias_model #(
+    parameter real RECAL_OFFSET_LSB = 0.75
+) (
     input  real        vdda,
     input  real        temperature,
     input  logic       en,
     input  logic       clk,
+    input  logic       recal,
     output logic [5:0] trim,
     output logic       lock,
     output logic       ref_ok,
@@ -25,7 +28,10 @@ module ab_bias_model (
     logic swap_req;
     logic strobe_req;
     logic chop;
+    logic up;
+    logic down;
     real  headroom;
+    real  replica_current;
 
     // Receive the clock
     assign clk_int = clk;
@@ -40,15 +46,21 @@ module ab_bias_model (
         .ref_ok       (ref_ok)
     );
 
-    ab_trim_dac_model dac (
-        .trim         (trim),
-        .lock         (lock),
-        .core_current (core_current),
-        .tail_current (tail_current)
+    ab_trim_dac_model #(
+        .RECAL_OFFSET_LSB (RECAL_OFFSET_LSB)
+    ) dac (
+        .trim            (trim),
+        .lock            (lock),
+        .up              (up),
+        .down            (down),
+        .core_current    (core_current),
+        .tail_current    (tail_current),
+        .replica_current (replica_current)
     );
 
+    // Replica pair on its own tail, which a check moves off the channels'
     ab_replica_model replica (
-        .tail_current (tail_current),
+        .tail_current (replica_current),
         .gm           (gm)
     );
 
@@ -67,7 +79,7 @@ module ab_bias_model (
         .clk_int    (clk_int),
         .en         (en),
         .ref_ok     (ref_ok),
-        .recal      (1'b0),
+        .recal      (recal),
         .dec        (dec),
         .trim       (trim),
         .lock       (lock),
@@ -79,8 +91,8 @@ module ab_bias_model (
         .swap_req   (swap_req),
         .strobe_req (strobe_req),
         .chop       (chop),
-        .up         (),
-        .down       ()
+        .up         (up),
+        .down       (down)
     );
 
 endmodule
