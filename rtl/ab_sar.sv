@@ -6,7 +6,8 @@ module ab_sar #(
     // period-to-period scatter of the settled windows (settling bench).
     parameter logic [3:0]  SETTLE_PERIODS = 4'd2,
 
-    // Run one background check every 1,024 bit periods (1.64 ms) while recal is high
+    // Start one background check every 1,024 bit periods (1.64 ms) while recal is high.
+    // A short interval for a bench must still exceed a check, SETTLE_PERIODS + 2 bit periods.
     parameter int unsigned RECAL_PERIODS = 1024
 ) (
     input  logic       clk_int,
@@ -33,7 +34,7 @@ module ab_sar #(
     localparam logic [3:0] WINDOW_A = SETTLE_PERIODS;
     localparam logic [3:0] WINDOW_B = SETTLE_PERIODS + 4'd1;
     localparam int unsigned INTERVAL_CLOCKS = RECAL_PERIODS * 16;
-    localparam int INTERVAL_BITS = $clog2(INTERVAL_CLOCKS + 1);
+    localparam int INTERVAL_BITS = $clog2(INTERVAL_CLOCKS);
     localparam logic [INTERVAL_BITS-1:0] INTERVAL_LAST = INTERVAL_BITS'(INTERVAL_CLOCKS - 1);
     localparam logic [5:0] LOST_LIMIT = 6'd32;
 
@@ -45,7 +46,8 @@ module ab_sar #(
     logic                     ref_ok_held;
     logic                     recal_held;
     logic [5:0]               lost;
-    logic                     holding;
+    logic [5:0]               lost_next;
+    logic                     hold;
     logic [3:0]               count;
     logic [3:0]               period;
     logic [5:0]               code;
@@ -71,20 +73,26 @@ module ab_sar #(
     assign recal_held = recal_sync[1];
 
     // Count the clocks of a lost ref_ok, up to two bit periods
+    assign lost_next = ref_ok_held ? 6'd0 : (lost == LOST_LIMIT ? LOST_LIMIT : lost + 6'd1);
+
     always_ff @(posedge clk_int or negedge en) begin
-        if (!en)                   lost <= 6'd0;
-        else if (ref_ok_held)      lost <= 6'd0;
-        else if (lost != LOST_LIMIT) lost <= lost + 6'd1;
+        if (!en) begin
+            lost <= 6'd0;
+            hold <= 1'b0;
+        end else begin
+            lost <= lost_next;
+            hold <= lock & recal_held & (lost_next != LOST_LIMIT);
+        end
     end
 
     // Hold the locked code through a short loss of ref_ok while recal is high.
     // A check must not reset the SAR, since a new search would walk every channel through
-    // the trial codes. With recal low, ref_ok resets the SAR at once, as it always has.
-    assign holding = lock & recal_held & (lost != LOST_LIMIT);
+    // the trial codes. hold comes straight from a flop so that the asynchronous reset cannot
+    // glitch, and the recal pin gates it so that with recal low ref_ok resets the SAR at once,
+    // from any state, as it always has.
+    assign reset_n_raw = en & (ref_ok | (recal & hold));
 
     // Assert reset at once, release it through two flops
-    assign reset_n_raw = en & (ref_ok | holding);
-
     always_ff @(posedge clk_int or negedge reset_n_raw) begin
         if (!reset_n_raw) sync <= 2'b00;
         else              sync <= {sync[0], 1'b1};
@@ -101,6 +109,14 @@ module ab_sar #(
         decided = code;
         if (dec) decided[bit_index] = 1'b0;
         if (bit_index != 3'd0) decided[bit_index - 3'd1] = 1'b1;
+    end
+
+    // Count the clocks from one check's start to the next while locked with recal high
+    always_ff @(posedge clk_int or negedge reset_n) begin
+        if (!reset_n)                                  interval <= '0;
+        else if (!lock || !recal_held || !ref_ok_held) interval <= '0;
+        else if (interval == INTERVAL_LAST)            interval <= '0;
+        else                                           interval <= interval + 1'b1;
     end
 
     // Step the count, the period, the search and the checks.
@@ -124,7 +140,6 @@ module ab_sar #(
             down       <= 1'b0;
             checking   <= 1'b0;
             gm_low     <= 1'b0;
-            interval   <= '0;
         end else if (lock && !ref_ok_held) begin
 
             // Abort a check at once on a lost ref_ok, keeping the code and lock
@@ -139,7 +154,6 @@ module ab_sar #(
             up         <= 1'b0;
             down       <= 1'b0;
             checking   <= 1'b0;
-            interval   <= '0;
         end else if (!lock || checking) begin
             if (!cal_en) begin
                 cal_en   <= 1'b1;
@@ -210,23 +224,20 @@ module ab_sar #(
                         chop       <= 1'b0;
                         down       <= 1'b0;
                         checking   <= 1'b0;
-                        interval   <= '0;
                     end
                 end
             end
-        end else if (!recal_held) begin
+        end else if (recal_held && interval == INTERVAL_LAST) begin
 
-            // Idle with recal low, as before the mode existed
-            interval <= '0;
-        end else if (interval != INTERVAL_LAST) begin
-            interval <= interval + 1'b1;
-        end else begin
-
-            // Start a check, up on through the settling periods and window A
+            // Start a check, cal_en and up together, up on through the settling periods and window A
             checking <= 1'b1;
             period   <= 4'd0;
+            count    <= 4'd0;
+            cal_en   <= 1'b1;
+            rst_req  <= 1'b1;
+            dump_req <= 1'b1;
+            run_req  <= 1'b1;
             up       <= 1'b1;
-            interval <= '0;
         end
     end
 

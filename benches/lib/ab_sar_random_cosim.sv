@@ -46,6 +46,7 @@ module ab_sar_random_cosim #(
         core.sar.ref_ok_sync = 2'(draw(19));
         core.sar.recal_sync = 2'(draw(20));
         core.sar.interval   = $bits(core.sar.interval)'(draw(21));
+        core.sar.hold       = 1'(draw(22));
     end
 
 endmodule
