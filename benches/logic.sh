@@ -14,9 +14,9 @@ iverilog -g2012 -Wall -Wno-timescale -I "$root/benches/lib/logic_parameters" -I 
     "$root/model/ab_replica_model.sv" "$root/model/ab_comparison_model.sv" \
     "$root/model/ab_bias_model.sv" "$root/rtl/ab_sar.sv" "$root/benches/logic_tb.sv"
 
-# Run it, failing on a fatal error or a missing figure
+# Run it line by line, failing on a fatal error or a missing figure
 echo "logic: running"
-vvp -n "$work/logic_tb.vvp" | tee "$work/logic.log"
+stdbuf -oL vvp -n "$work/logic_tb.vvp" | tee "$work/logic.log"
 for figure in checks failures; do
     grep -q "^$figure = " "$work/logic.log" || { echo "logic: no $figure printed"; exit 1; }
 done

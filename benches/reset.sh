@@ -10,7 +10,7 @@ mkdir -p "$work"
 echo "reset: compiling in $work"
 iverilog -g2012 -Wall -Wno-timescale -o "$work/reset_tb.vvp" "$root/benches/reset_tb.sv" "$root/rtl/ab_sar.sv"
 
-# Run it, failing on a fatal error or a missing figure
+# Run it line by line, failing on a fatal error or a missing figure
 echo "reset: running"
-vvp -n "$work/reset_tb.vvp" | tee "$work/reset.log"
+stdbuf -oL vvp -n "$work/reset_tb.vvp" | tee "$work/reset.log"
 grep -q "^unknown_outputs = " "$work/reset.log" || { echo "reset: no figure printed"; exit 1; }

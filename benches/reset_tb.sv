@@ -5,13 +5,15 @@
 module reset_tb;
 
     localparam realtime CLOCK_NS = 100.0;
-    localparam int OUTPUTS = 15;
+    localparam int OUTPUTS = 17;
     localparam int SEARCH_LIMIT = 200;
-    localparam logic [OUTPUTS-1:0] RESET_VALUES = {6'b100000, 9'b0};
+    localparam int CHECK_LIMIT = 1024 * 16 + 32;
+    localparam logic [OUTPUTS-1:0] RESET_VALUES = {6'b100000, 11'b0};
 
     logic clk_int = 1'b0;
     logic en;
     logic ref_ok;
+    logic recal;
     logic dec;
 
     logic [5:0] trim;
@@ -24,6 +26,8 @@ module reset_tb;
     logic       swap_req;
     logic       strobe_req;
     logic       chop;
+    logic       up;
+    logic       down;
 
     logic [OUTPUTS-1:0] outputs;
     logic [OUTPUTS-1:0] ever_unknown = '0;
@@ -33,13 +37,13 @@ module reset_tb;
 
     string names [OUTPUTS] = '{"trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "lock",
                                "cal_en", "rst_req", "dump_req", "run_req", "flip_req",
-                               "swap_req", "strobe_req", "chop"};
+                               "swap_req", "strobe_req", "chop", "up", "down"};
 
     ab_sar dut (
         .clk_int    (clk_int),
         .en         (en),
         .ref_ok     (ref_ok),
-        .recal      (1'b0),
+        .recal      (recal),
         .dec        (dec),
         .trim       (trim),
         .lock       (lock),
@@ -51,12 +55,12 @@ module reset_tb;
         .swap_req   (swap_req),
         .strobe_req (strobe_req),
         .chop       (chop),
-        .up         (),
-        .down       ()
+        .up         (up),
+        .down       (down)
     );
 
     assign outputs = {trim, lock, cal_en, rst_req, dump_req, run_req, flip_req, swap_req,
-                      strobe_req, chop};
+                      strobe_req, chop, up, down};
 
     always #(CLOCK_NS / 2) clk_int = ~clk_int;
 
@@ -121,6 +125,49 @@ module reset_tb;
         ref_ok = 1'b1;
     endtask
 
+    // Run until a background check starts, checking every clock
+    task automatic run_to_check(input string where);
+        int clocks;
+        clocks = 0;
+        while (cal_en !== 1'b1 && clocks < CHECK_LIMIT) begin
+            run_clocks(1, where);
+            clocks++;
+        end
+        if (cal_en !== 1'b1) begin
+            $display("reset: no check within %0d clocks %s", CHECK_LIMIT, where);
+            errors++;
+        end else begin
+            $display("reset: check started after %0d clocks %s, up %b", clocks, where, up);
+        end
+    endtask
+
+    // Lose ref_ok in a check for a few clocks, expecting the code and lock held
+    task automatic lose_ref_ok_briefly(input int clocks, input string where);
+        logic [5:0] code;
+        code = trim;
+        @(negedge clk_int);
+        #13;
+        ref_ok = 1'b0;
+        run_clocks(clocks, {"while ref_ok is briefly low ", where});
+        if (lock !== 1'b1 || trim !== code || cal_en !== 1'b0 || up !== 1'b0 || down !== 1'b0) begin
+            $display("reset: lock %b, code %b, cal_en %b, up %b, down %b after a brief loss %s",
+                     lock, trim, cal_en, up, down, where);
+            errors++;
+        end
+        ref_ok = 1'b1;
+        run_clocks(4, {"after a brief loss of ref_ok ", where});
+    endtask
+
+    // Lose ref_ok for three bit periods, expecting reset after two
+    task automatic lose_ref_ok_long(input string where);
+        @(negedge clk_int);
+        #13;
+        ref_ok = 1'b0;
+        run_clocks(48, {"while ref_ok is low ", where});
+        check_reset_values({"after 48 clocks with ref_ok low ", where});
+        ref_ok = 1'b1;
+    endtask
+
     initial begin
         // Start with every register and input unknown
         $display("reset: starting from unknown registers and inputs");
@@ -131,6 +178,7 @@ module reset_tb;
         #13;
         en = 1'b1;
         ref_ok = 1'b0;
+        recal = 1'b0;
         dec = 1'b0;
         #1;
         check_reset_values("at once after power-up");
@@ -155,6 +203,25 @@ module reset_tb;
         run_clocks(5, "after lock");
         lose_input("en", "after lock");
         run_to_lock("during the fourth search");
+
+        // Raise recal, then lose ref_ok briefly and for long in background checks
+        // Raise recal only after en has been low once, because en alone resets the hold flop.
+        $display("reset: recal high, losses of ref_ok and en in background checks");
+        recal = 1'b1;
+        run_to_check("with recal high");
+        run_clocks(20, "in a check");
+        lose_ref_ok_briefly(10, "in a check");
+        run_to_check("after a brief loss of ref_ok");
+        run_clocks(40, "in window A");
+        lose_ref_ok_briefly(20, "in window A");
+        run_to_check("after a second brief loss of ref_ok");
+        run_clocks(52, "in window B");
+        lose_ref_ok_long("in window B");
+        run_to_lock("after a long loss of ref_ok with recal high");
+        run_to_check("after the new lock");
+        run_clocks(36, "in window A");
+        lose_input("en", "in a check");
+        run_to_lock("after en low in a check");
 
         // Report the figure, and stop with an error on a wrong known value
         $display("reset: %0d checks, %0d wrong known values", checks, errors);

@@ -121,4 +121,18 @@ ideal block tables from ``benches/lib/logic_parameters``: a DAC of exactly 60 nA
 code above and below the code's boundary, and checks the code and, after lock, that the rounded
 gm lies within half a code of the balance. It then drops en and ref_ok during a search and after
 lock, checks that the SAR is held in reset, and checks that the next search ends on a new code.
-It prints ``checks`` and ``failures``.
+
+The bench then runs the background checks with the product's interval of 1,024 bit periods.
+After a lock with recal low it waits 1.2 intervals and checks that no check runs, then raises
+recal. Between checks it moves the balance by 0, +0.5, -0.5, +1, -1, +2 and -2 LSB and checks
+every check against the rule: one step toward a balance that lies more than 3/4 LSB from
+c + 1/2, and no step inside that band. In each check it also checks that up rises with cal_en,
+that the replica's tail alone sits 0.75 LSB above the channels' in window A and 0.75 LSB below
+in window B, that the check lasts four bit periods, and that the checks start exactly one
+interval apart. It locks at code 63 and at code 0 with the balance two codes beyond and checks
+that the code holds. It drops en in a check and expects a new search, and dips vdda in a check
+for 2.8 us, which must abort the check and keep the code and lock, and for 4 us, which must
+reset the SAR and start a new search.
+
+The bench prints ``checks`` and ``failures`` and takes about three minutes, most of it in the
+reference model's 5 ns steps over the 17 intervals.

@@ -26,6 +26,7 @@ set_input_delay -min 50 -clock clk_int [get_ports dec]
 set_output_delay -max 80 -clock clk_int [all_outputs]
 set_output_delay -min 0 -clock clk_int [all_outputs]
 
-# Cut the reset inputs
+# Cut the reset inputs and recal
 # en and ref_ok assert reset at any time, and their release is retimed by two flip-flops.
-set_false_path -from [get_ports {en ref_ok}]
+# recal is retimed by two flip-flops as well, and gates the ref_ok hold into the reset.
+set_false_path -from [get_ports {en ref_ok recal}]

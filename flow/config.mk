@@ -23,6 +23,10 @@ export FAST_LIB_FILES = $(SAR_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.25
 export TNS_END_PERCENT = 100
 
+# Run the repair after clock tree synthesis from a hook that lifts the hold buffer cap
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(SAR_FLOW_DIR)/cts_repair.tcl
+
 # Fill 30% of the core with cells
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.5

@@ -29,7 +29,8 @@ module ab_trim_dac_model #(
     // Take the characterised tail current of the code, with the half unit from lock
     // Scale it with the core current, which every unit copies through vbp.
     // During a check the replica offset moves the replica's tail alone by a fixed part of the
-    // mean LSB, sinking with up and sourcing with down, so the channels stay at the code.
+    // mean LSB, up with up and down with down, so the channels stay at the code.
+    // Test each input apart, because Icarus finds a concatenation of known bits unknown.
     always #(STEP_NS) begin
         if ($isunknown(trim) || $isunknown(lock) || $isunknown(up) || $isunknown(down)) begin
             tail_current = 0.0;

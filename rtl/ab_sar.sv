@@ -33,10 +33,8 @@ module ab_sar #(
     localparam logic [3:0] LAST_PERIOD = SETTLE_PERIODS + 4'd5;
     localparam logic [3:0] WINDOW_A = SETTLE_PERIODS;
     localparam logic [3:0] WINDOW_B = SETTLE_PERIODS + 4'd1;
-    localparam int unsigned INTERVAL_CLOCKS = RECAL_PERIODS * 16;
-    localparam int INTERVAL_BITS = $clog2(INTERVAL_CLOCKS);
-    localparam logic [INTERVAL_BITS-1:0] INTERVAL_LAST = INTERVAL_BITS'(INTERVAL_CLOCKS - 1);
-    localparam logic [5:0] LOST_LIMIT = 6'd32;
+    localparam int INTERVAL_BITS = RECAL_PERIODS > 32 ? $clog2(RECAL_PERIODS) - 4 : 1;
+    localparam logic [INTERVAL_BITS+3:0] INTERVAL_LAST = (INTERVAL_BITS + 4)'(RECAL_PERIODS - 1);
 
     logic                     reset_n_raw;
     logic                     reset_n;
@@ -45,8 +43,7 @@ module ab_sar #(
     logic [1:0]               recal_sync;
     logic                     ref_ok_held;
     logic                     recal_held;
-    logic [5:0]               lost;
-    logic [5:0]               lost_next;
+    logic                     lost;
     logic                     hold;
     logic [3:0]               count;
     logic [3:0]               period;
@@ -55,35 +52,19 @@ module ab_sar #(
     logic [5:0]               decided;
     logic [3:0]               count_next;
     logic                     checking;
+    logic                     starting;
     logic                     gm_low;
     logic [INTERVAL_BITS-1:0] interval;
 
-    // Synchronise ref_ok and recal, reset by en alone
-    always_ff @(posedge clk_int or negedge en) begin
-        if (!en) begin
-            ref_ok_sync <= 2'b00;
-            recal_sync  <= 2'b00;
-        end else begin
-            ref_ok_sync <= {ref_ok_sync[0], ref_ok};
-            recal_sync  <= {recal_sync[0], recal};
-        end
+    // Synchronise ref_ok and recal
+    // Leave these without reset, since they count only after lock, two clocks after any reset.
+    always_ff @(posedge clk_int) begin
+        ref_ok_sync <= {ref_ok_sync[0], ref_ok};
+        recal_sync  <= {recal_sync[0], recal};
     end
 
     assign ref_ok_held = ref_ok_sync[1];
     assign recal_held = recal_sync[1];
-
-    // Count the clocks of a lost ref_ok, up to two bit periods
-    assign lost_next = ref_ok_held ? 6'd0 : (lost == LOST_LIMIT ? LOST_LIMIT : lost + 6'd1);
-
-    always_ff @(posedge clk_int or negedge en) begin
-        if (!en) begin
-            lost <= 6'd0;
-            hold <= 1'b0;
-        end else begin
-            lost <= lost_next;
-            hold <= lock & recal_held & (lost_next != LOST_LIMIT);
-        end
-    end
 
     // Hold the locked code through a short loss of ref_ok while recal is high.
     // A check must not reset the SAR, since a new search would walk every channel through
@@ -111,12 +92,39 @@ module ab_sar #(
         if (bit_index != 3'd0) decided[bit_index - 3'd1] = 1'b1;
     end
 
-    // Count the clocks from one check's start to the next while locked with recal high
-    always_ff @(posedge clk_int or negedge reset_n) begin
-        if (!reset_n)                                  interval <= '0;
-        else if (!lock || !recal_held || !ref_ok_held) interval <= '0;
-        else if (interval == INTERVAL_LAST)            interval <= '0;
-        else                                           interval <= interval + 1'b1;
+    // Mark a check by cal_en after lock, and the edge that starts one
+    assign checking = lock & cal_en;
+    assign starting = lock & ref_ok_held & recal_held & !cal_en & !lost & count == 4'd15 &
+                      {interval, period} == INTERVAL_LAST;
+
+    // Count the bit periods between check starts above the period
+    // The interval runs on in the period's carries, so one count covers the check and the
+    // wait. It and gm_low need no reset, since each is cleared or written before it is read,
+    // and every reset pin costs the flow a hold buffer.
+    always_ff @(posedge clk_int) begin
+        if (!lock || !ref_ok_held || !recal_held || lost || starting) interval <= '0;
+        else if (!cal_en && count == 4'd15 && period == 4'd15)          interval <= interval + 1'b1;
+    end
+
+    // Mark the clocks after the first of a lost ref_ok
+    always_ff @(posedge clk_int) begin
+        lost <= lock & !ref_ok_held;
+    end
+
+    // Hold through a lost ref_ok, dropping hold after its second bit period
+    // The period counts the loss from its first clock, so hold falls 32 clocks after it. Reset
+    // hold by en alone, because a reset from reset_n would close a loop through the
+    // asynchronous reset of hold's own flop.
+    always_ff @(posedge clk_int or negedge en) begin
+        if (!en)                                        hold <= 1'b0;
+        else if (!lock)                                 hold <= 1'b0;
+        else if (ref_ok_held)                           hold <= recal_held;
+        else if (lost && count == 4'd15 && period == 4'd1) hold <= 1'b0;
+    end
+
+    // Keep window A's verdict for the end of the check
+    always_ff @(posedge clk_int) begin
+        if (checking && count == 4'd15 && period == WINDOW_A) gm_low <= !dec;
     end
 
     // Step the count, the period, the search and the checks.
@@ -138,11 +146,16 @@ module ab_sar #(
             chop       <= 1'b0;
             up         <= 1'b0;
             down       <= 1'b0;
-            checking   <= 1'b0;
-            gm_low     <= 1'b0;
         end else if (lock && !ref_ok_held) begin
 
             // Abort a check at once on a lost ref_ok, keeping the code and lock
+            if (!lost) begin
+                count  <= 4'd0;
+                period <= 4'd0;
+            end else begin
+                count  <= count_next;
+                if (count == 4'd15) period <= period + 4'd1;
+            end
             cal_en     <= 1'b0;
             rst_req    <= 1'b0;
             dump_req   <= 1'b0;
@@ -153,7 +166,6 @@ module ab_sar #(
             chop       <= 1'b0;
             up         <= 1'b0;
             down       <= 1'b0;
-            checking   <= 1'b0;
         end else if (!lock || checking) begin
             if (!cal_en) begin
                 cal_en   <= 1'b1;
@@ -189,6 +201,7 @@ module ab_sar #(
                         // Hold the code and stop the sequence after bit 0
                         if (period == LAST_PERIOD) begin
                             lock       <= 1'b1;
+                            period     <= 4'd0;
                             cal_en     <= 1'b0;
                             rst_req    <= 1'b0;
                             dump_req   <= 1'b0;
@@ -200,8 +213,7 @@ module ab_sar #(
                         end
                     end else if (period == WINDOW_A) begin
 
-                        // Keep window A's verdict, run window B with down
-                        gm_low <= !dec;
+                        // Run window B with down
                         up     <= 1'b0;
                         down   <= 1'b1;
                     end else if (period == WINDOW_B) begin
@@ -223,21 +235,29 @@ module ab_sar #(
                         strobe_req <= 1'b0;
                         chop       <= 1'b0;
                         down       <= 1'b0;
-                        checking   <= 1'b0;
                     end
                 end
             end
-        end else if (recal_held && interval == INTERVAL_LAST) begin
+        end else if (lost) begin
+
+            // Restart the interval once ref_ok is back
+            count  <= 4'd0;
+            period <= 4'd0;
+        end else if (!recal_held) begin
+            period <= 4'd0;
+        end else if (starting) begin
 
             // Start a check, cal_en and up together, up on through the settling periods and window A
-            checking <= 1'b1;
-            period   <= 4'd0;
             count    <= 4'd0;
+            period   <= 4'd0;
             cal_en   <= 1'b1;
             rst_req  <= 1'b1;
             dump_req <= 1'b1;
             run_req  <= 1'b1;
             up       <= 1'b1;
+        end else begin
+            count <= count_next;
+            if (count == 4'd15) period <= period + 4'd1;
         end
     end
 
