@@ -41,7 +41,7 @@ module ab_sar_random_cosim #(
         core.sar.up         = 1'(draw(14));
         core.sar.down       = 1'(draw(15));
         core.sar.gm_low     = 1'(draw(17));
-        core.sar.lost       = 2'(draw(18));
+        core.sar.lost       = 1'(draw(18));
         core.sar.ref_ok_sync = 2'(draw(19));
         core.sar.recal_sync = 2'(draw(20));
         core.sar.interval   = $bits(core.sar.interval)'(draw(21));
