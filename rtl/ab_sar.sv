@@ -57,7 +57,7 @@ module ab_sar #(
     logic [INTERVAL_BITS-1:0] interval;
 
     // Synchronise ref_ok and recal
-    // Leave these without reset, since they count only after lock, two clocks after any reset.
+    // Leave these without reset, since they are read only after lock, a whole search after any reset.
     always_ff @(posedge clk_int) begin
         ref_ok_sync <= {ref_ok_sync[0], ref_ok};
         recal_sync  <= {recal_sync[0], recal};
