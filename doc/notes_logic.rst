@@ -22,7 +22,9 @@ the flow repairs hold to 0.25 ns, so every flip-flop input, reset pin and output
 cut had 53 flip-flops against 24 before the mode, and its 92 endpoints needed more than 100
 buffers. The interval now counts in the carries of the bit period counter, a loss of ref_ok is
 timed with the count and the period, and the registers that are cleared or written before
-they are read have no reset. That leaves 38 flip-flops.
+they are read have no reset. That leaves 39 flip-flops, which still need about 106 buffers, so
+the flow skips the stock repair after clock tree synthesis and runs the same repair from the
+POST_CTS_TCL hook with the cap at 50% of the instances. Margins and constraints are unchanged.
 
 With recal high, a chip that ties en to vdda has no reset from en at power-up. If its
 registers come up locked with the hold set, the SAR leaves reset only after ref_ok has been low
