@@ -18,8 +18,8 @@ Xdut vdda vddd 0 en recal clk iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
 Clock lock 0 20f
 Xloads vddch 0 iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 cm ab_channel_bank
 
-* Logic cell with a check every three bit periods instead of 1,024, written by make rtl
-.include build/rtl_recal3/ab_logic.spice
+* Logic cell with a check every five bit periods instead of 1,024, written by make rtl
+.include build/rtl_recal5/ab_logic.spice
 .include benches/lib/ab_channel.spice
 .include benches/lib/ab_channel_bank.spice
 .include cells/arkose_bias.spice
@@ -28,14 +28,14 @@ Xloads vddch 0 iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 cm ab_channel_ban
 set xtrtol=3
 let step = 2.5n
 let longest = 40u
-let after_lock = 12.5u
+let after_lock = 16u
 save v(lock) v(xdut.cal_en) v(xdut.up) v(xdut.down) i(vdda) i(vddd)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 + i(v.xloads.vm0) i(v.xloads.vm1) i(v.xloads.vm2) i(v.xloads.vm3)
 + i(v.xloads.vm4) i(v.xloads.vm5) i(v.xloads.vm6) i(v.xloads.vm7)
 
 * Pause at lock, then run on through the first check and 1 us past it
-* The check starts four bit periods after lock and lasts four (6.4 us), so 12.5 us covers it.
+* The check starts five bit periods after lock and lasts four (6.4 us), so 16 us covers it.
 stop when v(lock) > 0.9
 tran $&step $&longest 0 $&step
 let now = time[length(time) - 1]

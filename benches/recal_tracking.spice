@@ -23,8 +23,8 @@ Xdut vdda vddd 0 en recal clk iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
 Clock lock 0 20f
 Xloads vddch 0 iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 cm ab_channel_bank
 
-* Logic cell with a check every bit period instead of 1,024, written by make rtl
-.include build/rtl_recal1/ab_logic.spice
+* Logic cell with a check every five bit periods instead of 1,024, written by make rtl
+.include build/rtl_recal5/ab_logic.spice
 .include benches/lib/ab_channel.spice
 .include benches/lib/ab_channel_bank.spice
 .include cells/arkose_bias.spice

@@ -3,7 +3,7 @@
 // Run a background check every INTERVAL bit periods instead of the product's 1,024, so that a
 // transistor bench reaches its checks soon after lock.
 module ab_sar_recal_cosim #(
-    parameter int unsigned INTERVAL = 3
+    parameter int unsigned INTERVAL = 5
 ) (
     input  logic [4:0]  in_bits,
     output logic [16:0] out_bits
