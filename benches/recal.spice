@@ -53,7 +53,8 @@ meas tran check_start when v(xdut.cal_en)=0.9 rise=2
 meas tran check_end when v(xdut.cal_en)=0.9 fall=2
 
 * Read the code 1 us after lock and 0.5 us after the check
-let half = {vdd} / 2
+meas tran lock_high max v(lock)
+let half = lock_high / 2
 let code_lock = 0
 let code_after = 0
 let bit = 0
@@ -62,8 +63,8 @@ while bit < 6
   let at_end = check_end + 0.5u
   meas tran level_lock find v(trim$&bit) at=$&at_lock
   meas tran level_after find v(trim$&bit) at=$&at_end
-  let code_lock = code_lock + (level_lock > half) * 2^bit
-  let code_after = code_after + (level_after > half) * 2^bit
+  let code_lock = code_lock + (level_lock gt half) * 2^bit
+  let code_after = code_after + (level_after gt half) * 2^bit
   let bit = bit + 1
 end
 let code_change = abs(code_after - code_lock)
@@ -85,7 +86,7 @@ while output < 8
     let finish = start + 1u
     meas tran window_mean avg i(v.xloads.vm$&output) from=$&start to=$&finish
     let deviation = abs(window_mean - baseline) / lsb
-    if deviation > worst
+    if deviation gt worst
       let worst = deviation
     end
     let window = window + 1

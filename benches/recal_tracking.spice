@@ -37,7 +37,8 @@ tran 2.5n 60u 0 2.5n
 rusage all
 
 * Print the code at the end of each check, cal_en's falls after lock
-let half = {vdd} / 2
+meas tran lock_high max v(lock)
+let half = lock_high / 2
 let check = 2
 while check < 9
   meas tran check_end when v(xdut.cal_en)=0.9 fall=$&check
@@ -46,7 +47,7 @@ while check < 9
   let bit = 0
   while bit < 6
     meas tran level find v(trim$&bit) at=$&at_end
-    let code = code + (level > half) * 2^bit
+    let code = code + (level gt half) * 2^bit
     let bit = bit + 1
   end
   let check_end_us = check_end * 1e6
