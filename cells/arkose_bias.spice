@@ -10,6 +10,7 @@ Xarr vdda vss vbp idac iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 ioutr ab_
 
 * Calibration core
 Xrep vdda vss vbp ioutr vinp vinn rout swap ab_replica
+Xoff vdda vss vbp up down ioutr ab_replica_offset
 Xstep vdda vss vbp cal_en chop vtp vtn ab_step
 Xsc vdda vss vtp vtn vinp vinn vg vref p1 p1b p1s p1sb p2 p2b rst ab_sc_resistor
 Xint vdda vss vbp cal_en rst flip dump rout vg vout vref ab_integrator
