@@ -146,12 +146,54 @@ XMclampp platey platey rstmid vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58
 * Replica output steering, to the dump in reset as well
 * Dump the replica's current during reset too. Through the reset resistor it would leave
 * its current times R on Cint at the window's start, a signal-dependent error.
-Xnorsteer rst dump vss vss vdda vdda tovg sky130_fd_sc_hd__nor2_1
-Xinvsteer tovg vss vss vdda vdda todump sky130_fd_sc_hd__inv_1
+* Open both while the output is parked, so that the parking level never drives vg or vref.
+Xnorsteer rst dump parked vss vss vdda vdda tovg sky130_fd_sc_hd__nor3_1
+Xnortodump tovg parked vss vss vdda vdda todump sky130_fd_sc_hd__nor2_1
+Xinvtodump todump vss vss vdda vdda todumpb sky130_fd_sc_hd__inv_1
+Xinvtovg tovg vss vss vdda vdda tovgb sky130_fd_sc_hd__inv_1
 XMtovgn rout tovg vg vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtovgp rout todump vg vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtovgp rout tovgb vg vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMtodumpn rout todump vref vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtodumpp rout tovg vref vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtodumpp rout todumpb vref vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Park the replica's output from cal_en's fall to the first reset of the next check
+* Hold it near vref while vref itself is off. Left floating, it ran to a rail on the held step's
+* current and moved vbp by about 0.1 mV through the replica's source.
+Xnandparkclear rst cal_en vss vss vdda vdda park_clear_bar sky130_fd_sc_hd__nand2_1
+Xnandparked cal_en parked_bar vss vss vdda vdda parked sky130_fd_sc_hd__nand2_1
+Xnandparkedbar park_clear_bar parked vss vss vdda vdda parked_bar sky130_fd_sc_hd__nand2_1
+XMtoparkn rout parked park vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtoparkp rout parked_bar park vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Parking level, a copy of vref's generator at a quarter of its current, always on
+* About 0.45 uA into a diode and 14 segments sits within about 50 mV of vref, and the follower
+* at about 0.9 uA sinks or sources the replica's held output of about 0.45 uA.
+XMparkcopy parkgate vbp vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* vref's diode and follower density
+XMparkdiode parkgate parkgate parkres vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRpark1 parkres pr1 vss sky130_fd_pr__res_high_po W=0.35 L=108
+XRpark2 pr1 pr2 vss sky130_fd_pr__res_high_po W=0.35 L=108
+XRpark3 pr2 pr3 vss sky130_fd_pr__res_high_po W=0.35 L=108
+XRpark4 pr3 pr4 vss sky130_fd_pr__res_high_po W=0.35 L=108
+XRpark5 pr4 pr5 vss sky130_fd_pr__res_high_po W=0.35 L=108
+XRpark6 pr5 pr6 vss sky130_fd_pr__res_high_po W=0.35 L=108
+XRpark7 pr6 pr7 vss sky130_fd_pr__res_high_po W=0.35 L=108
+XRpark8 pr7 pr8 vss sky130_fd_pr__res_high_po W=0.35 L=108
+XRpark9 pr8 pr9 vss sky130_fd_pr__res_high_po W=0.35 L=108
+XRpark10 pr9 pr10 vss sky130_fd_pr__res_high_po W=0.35 L=108
+XRpark11 pr10 pr11 vss sky130_fd_pr__res_high_po W=0.35 L=108
+XRpark12 pr11 pr12 vss sky130_fd_pr__res_high_po W=0.35 L=108
+XRpark13 pr12 pr13 vss sky130_fd_pr__res_high_po W=0.35 L=108
+XRpark14 pr13 vss vss sky130_fd_pr__res_high_po W=0.35 L=108
+XMparkfollower vdda parkgate park vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Half the string's resistance for twice its current
+XRparkload1 park pl1 vss sky130_fd_pr__res_high_po W=0.35 L=108
+XRparkload2 pl1 pl2 vss sky130_fd_pr__res_high_po W=0.35 L=108
+XRparkload3 pl2 pl3 vss sky130_fd_pr__res_high_po W=0.35 L=108
+XRparkload4 pl3 pl4 vss sky130_fd_pr__res_high_po W=0.35 L=108
+XRparkload5 pl4 pl5 vss sky130_fd_pr__res_high_po W=0.35 L=108
+XRparkload6 pl5 pl6 vss sky130_fd_pr__res_high_po W=0.35 L=108
+XRparkload7 pl6 vss vss sky130_fd_pr__res_high_po W=0.35 L=108
 
 * Estimated wire loads
 Cw_vg vg vss 5f
@@ -162,4 +204,6 @@ Cw_mirror mirror vss 3f
 Cw_tail tail vss 3f
 Cw_vbpi vbpi vss 5f
 Cw_local_n local_n vss 2f
+Cw_park park vss 3f
+Cw_parkgate parkgate vss 2f
 .ends
