@@ -3,7 +3,7 @@
 CONFIG := signoff/arkose_bias.toml
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES := startup trim supply match ripple ref_startup integrator_loop ref_supply dac_sweep array_headroom cal_enable en_pulse ramp_slow replica_held ripple_ac headroom_trip
+BENCHES := startup trim supply match ripple ref_startup integrator_loop ref_supply dac_sweep array_headroom cal_enable en_pulse ramp_slow replica_held ripple_ac headroom_trip replica_offset code_step
 
 .PHONY: all test signoff $(addprefix bench-,$(BENCHES)) clockgen latch clockgen-corners clean
 
@@ -60,7 +60,7 @@ RECORDS := benches/records
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_cold,ss_cold_2v0,ff_hot_1v6,ff_hot,tt_passives_high,tt_passives_low,ff_hot_passives_high
 CROSSING_JOBS ?= 4
-BLOCK_BENCHES := ref_startup dac_sweep array_headroom integrator_loop cal_enable replica_held ripple_ac headroom_trip
+BLOCK_BENCHES := ref_startup dac_sweep array_headroom integrator_loop cal_enable replica_held ripple_ac headroom_trip replica_offset
 RECORD_HEADER = echo "Recorded by make $@ at commit $$(git rev-parse --short HEAD)"
 
 .PHONY: crossings crossings-trim recorded-runs half-step random-start samples-corners clean-tree

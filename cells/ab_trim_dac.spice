@@ -118,23 +118,30 @@ XMc_b5 cascode_b5 vbc source_b5 vdda sky130_fd_pr__pfet_01v8_lvt W=13.44 L=2 ad=
 XMc_half cascode_half vbc source_half vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Base to the output
-XMs_base idac vss cascode_base vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMs_base summing vss cascode_base vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Steer each group to idac or the dump
-XMs_b0_out idac trim0_b cascode_b0 vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMs_b0_out summing trim0_b cascode_b0 vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMs_b0_dump dump trim0 cascode_b0 vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMs_b1_out idac trim1_b cascode_b1 vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMs_b1_out summing trim1_b cascode_b1 vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMs_b1_dump dump trim1 cascode_b1 vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMs_b2_out idac trim2_b cascode_b2 vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMs_b2_out summing trim2_b cascode_b2 vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMs_b2_dump dump trim2 cascode_b2 vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMs_b3_out idac trim3_b cascode_b3 vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMs_b3_out summing trim3_b cascode_b3 vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMs_b3_dump dump trim3 cascode_b3 vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMs_b4_out idac trim4_b cascode_b4 vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMs_b4_out summing trim4_b cascode_b4 vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMs_b4_dump dump trim4 cascode_b4 vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMs_b5_out idac trim5_b cascode_b5 vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMs_b5_out summing trim5_b cascode_b5 vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMs_b5_dump dump trim5 cascode_b5 vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMs_half_out idac lock_b cascode_half vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMs_half_out summing lock_b cascode_half vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMs_half_dump dump lock cascode_half vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Smooth the summing node into idac
+* Filter each code change over about 2 ns. The switches' gate charge and the bits' skew otherwise
+* reached idac within tens of picoseconds, and its slew coupled into every output through the
+* array's gate-drain capacitance as spikes of 1 to 2 LSB. 20 kOhm drops under 0.1 V at code 63.
+XRsumming summing idac vss sky130_fd_pr__res_high_po W=0.35 L=20
+XCsumming summing vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 * Dump
 * Match the array master diode, so that the dump sits near idac.
@@ -144,5 +151,6 @@ XMd dump dump vss vss sky130_fd_pr__nfet_01v8_lvt W=3 L=8.4 ad=0.87 as=0.87 pd=6
 Cw_vbp vbp vss 20f
 Cw_vbc vbc vss 10f
 Cw_idac idac vss 20f
+Cw_summing summing vss 10f
 Cw_dump dump vss 20f
 .ends ab_trim_dac
