@@ -57,7 +57,9 @@ Code steps spiked the outputs
    about 60 fF on the summing node, which spreads each change over 1 to 2 ns and drops under
    0.1 V at code 63. The excursion is now 0.095 LSB at tt, 0.044 LSB at ss_cold and 0.147 LSB at
    ff_hot, and every output settles within 0.05 LSB in 0.21 to 0.23 us. The DAC's worst step
-   error at tt stays at -0.009 LSB (dac_sweep bench).
+   error stays within 0.013 LSB at the three corners (dac_sweep bench), the supply shift at
+   ss_cold reads 0.18% at code 63 (supply bench), and the trim loop at tt still locks at code 28
+   with +3.07% (trim bench), its windows reading -195.7 to +55.7 mV.
 
 Trapezoidal ringing in the code-step bench
    With the trapezoidal rule, each channel meter's current rang from one time step to the next
