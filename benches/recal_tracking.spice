@@ -1,8 +1,10 @@
 ARKOSE-BIAS tracking after a clock step
 
-* Settled supplies with a 1 us dip of vdda to 1.0 V during the sixth check
-.param dip_start=50u
-Vdda vdda 0 PWL(0 {vdd} {dip_start} {vdd} {dip_start + 0.1u} 1.0 {dip_start + 1.1u} 1.0 {dip_start + 1.2u} {vdd})
+* Settled supplies with a 0.5 us dip of vdda to 1.0 V in the fourth check's first settling period
+* Lock comes at about 14.05 us at tt and the checks start five bit periods apart, the first at
+* about 21.9 us once the clock has stepped, so the fourth starts at about 45.2 us.
+.param dip_start=46.0u
+Vdda vdda 0 PWL(0 {vdd} {dip_start} {vdd} {dip_start + 0.1u} 1.0 {dip_start + 0.6u} 1.0 {dip_start + 0.7u} {vdd})
 Vddd vddd 0 {vdd}
 Vddch vddch 0 {vdd}
 Vcm cm 0 0.4
@@ -11,7 +13,8 @@ Vrecal recal 0 {vdd}
 
 * Bench clock, 10.0 MHz and then 10.3 MHz, through 50 ohm with 1 ns edges
 * Hand over between the two in a low phase of both, so that no runt pulse reaches the clock input.
-.param clock_step=22.01u
+* Step it 2 us after lock, inside a low phase of the 10 MHz clock
+.param clock_step=16.01u
 Vslow slow 0 PULSE(0 {vdd} 50n 1n 1n 49n 100n)
 Vfast fast 0 PULSE(0 {vdd} {clock_step + 40n} 1n 1n 47.54n 97.087n)
 Bclk clk_src 0 V = time < {clock_step} ? v(slow) : v(fast)
@@ -33,14 +36,14 @@ Xloads vddch 0 iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 cm ab_channel_ban
 set xtrtol=3
 save v(vdda) v(lock) v(xdut.cal_en) v(xdut.up) v(xdut.down) v(xdut.dec) v(xdut.ref_ok) v(xdut.strobe)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(v.xloads.vm0)
-tran 2.5n 60u 0 2.5n
+tran 2.5n 53u 0 2.5n
 rusage all
 
-* Print the code at the end of each check, cal_en's falls after lock
+* Print the code at the end of each check, cal_en's falls after lock, the fourth an abort
 meas tran lock_high max v(lock)
 let half = lock_high / 2
 let check = 2
-while check < 9
+while check < 6
   meas tran check_end when v(xdut.cal_en)=0.9 fall=$&check
   let at_end = check_end + 0.5u
   let code = 0
@@ -57,7 +60,7 @@ while check < 9
 end
 meas tran lock_time when v(lock)=0.9 rise=1
 let after_lock = lock_time + 0.5u
-meas tran lock_least min v(lock) from=$&after_lock to=60u
+meas tran lock_least min v(lock) from=$&after_lock to=53u
 let lock_us = lock_time * 1e6
 echo "lock_us = $&lock_us"
 echo "lock_least_v = $&lock_least"
