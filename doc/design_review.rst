@@ -4,10 +4,8 @@ Design review findings
 The plan of ARKOSE-BIAS was reviewed before design work began, by readers who had only the
 specification and the plan. Each finding below names the failing case that was worked through,
 its severity, the fix that the plan now carries, and the test or run that covers it. The last
-column says whether that test exists in the project today. Every test named here exists,
-except those of findings 47, 50 and 51, which belong to the background recalibration mode and
-come with it. Where a target is still missed, the miss stands in signoff/pending with its best
-figure.
+column says whether that test exists in the project today. Every test named here exists.
+Where a target is still missed, the miss stands in signoff/pending with its best figure.
 
 .. list-table::
    :header-rows: 1
@@ -364,9 +362,11 @@ follow the same columns.
      - A loss of ref_ok during a background check would reset the SAR and walk the channels
        through trial codes
      - Serious
-     - Comes with the background recalibration mode
-     - The recal run with a short vdda dip
-     - comes with background recalibration
+     - While locked with recal high, a lost ref_ok aborts the check and holds the code and lock.
+       The SAR resets only when en falls or ref_ok stays low for two bit periods
+     - The logic bench's dips of 2.8 and 4.0 us during a check; the recorded tracking run
+       (make recal-tracking) with a 0.5 us dip of vdda to 1.0 V in its fourth check
+     - exists
    * - 48
      - A 0.3% virtual-ground lag needs about 1.6 GHz, which cannot keep 60 degrees in reset
      - Serious
@@ -385,15 +385,18 @@ follow the same columns.
    * - 50
      - A recal bench with a short interval reads the checks' current at its own duty
      - Serious (bench)
-     - Comes with the background recalibration mode
-     - The recal run
-     - comes with background recalibration
+     - The recal bench measures the locked current and one check's charge and prints
+       I_locked + Q_check / (1,024 x 1.6 us), the project's row recal_supply_current
+     - The recal bench at tt in CI
+     - exists
    * - 51
      - The CPU budget does not close once a recal run is counted
      - Serious (cost)
-     - Comes with the background recalibration mode
-     - CI's CPU time
-     - comes with background recalibration
+     - The recal bench runs one whole loop at tt in CI, and the other corners and the tracking
+       run are recorded outside CI. It still runs its own search rather than continuing the
+       typical trim run
+     - CI's CPU time, in the README and the pending list
+     - exists; the target stays pending
    * - 52
      - A fresh clone's make test stopped with no pytest
      - Moderate
