@@ -332,17 +332,8 @@ def run_model(folder, binary, name, arguments):
     return figures["lock_us"][0], int(figures["lock_code"][0]), figures["ref_ok_us"][0]
 
 
-def main():
-    root = os.getcwd()
-    env = environment()
-    folder = env["SIGNOFF_DIR"]
-    vdd = float(env["SIGNOFF_VDD"])
-    temperature = env["SIGNOFF_TEMP"]
-    corner = env["SIGNOFF_CORNER"]
-    started = cpu_seconds()
-
-    # Characterise the blocks
-    print(f"model: characterising the blocks at {corner}", flush=True)
+def characterise(env, temperature, started):
+    # Characterise the blocks at one temperature and find the comparison's balance
     reference_values = reference(env)
     reference_values["temperature"] = temperature
     report("reference swept", started)
@@ -362,7 +353,28 @@ def main():
     balanced, gain = bracketed_balance((gm_ends[0], low), (gm_ends[1], high))
     offset = latch(env, vg)
     report("latch swept", started)
-    comparison_values = {"ratio": balanced / fc, "gain": gain, "offset": offset}
+    return {"reference": reference_values, "dac": dac_values, "replica": replica_values,
+            "comparison": {"ratio": balanced / fc, "gain": gain, "offset": offset},
+            "fc": fc, "tails": tails, "results": results}
+
+
+def main():
+    root = os.getcwd()
+    env = environment()
+    folder = env["SIGNOFF_DIR"]
+    vdd = float(env["SIGNOFF_VDD"])
+    temperature = env["SIGNOFF_TEMP"]
+    corner = env["SIGNOFF_CORNER"]
+    started = cpu_seconds()
+
+    # Characterise the blocks
+    print(f"model: characterising the blocks at {corner}", flush=True)
+    blocks = characterise(env, temperature, started)
+    reference_values, dac_values, replica_values, comparison_values = (
+        blocks[name] for name in ("reference", "dac", "replica", "comparison"))
+    fc, tails, results = blocks["fc"], blocks["tails"], blocks["results"]
+    low, stepped, high = (result["value"] for result in results[1:])
+    gain, offset = comparison_values["gain"], comparison_values["offset"]
 
     # Run the model from the settled supply, as the transistor loop starts
     write_parameters(folder, corner, reference_values, dac_values, replica_values, comparison_values)
