@@ -147,3 +147,94 @@ def settling_errors(values, settled_count, settled_limit):
         raise MeasureError(f"the last {settled_count} windows still differ by {(max(last) - min(last)) * 1e3:.2f} mV")
     settled = sum(last) / settled_count
     return [value - settled for value in values[:-settled_count]], settled
+
+
+def blend_tables(tables, temperature):
+    # Interpolate each table linearly in temperature between the two characterisations around it
+    temperatures = sorted(tables)
+    if len(temperatures) < 2:
+        raise MeasureError("blending needs tables at two temperatures or more")
+    if not temperatures[0] <= temperature <= temperatures[-1]:
+        raise MeasureError(f"{temperature:.4g} C lies outside the characterised {temperatures[0]:.4g} "
+                           f"to {temperatures[-1]:.4g} C")
+    upper = next(k for k in range(1, len(temperatures)) if temperature <= temperatures[k])
+    colder, hotter = tables[temperatures[upper - 1]], tables[temperatures[upper]]
+    weight = (temperature - temperatures[upper - 1]) / (temperatures[upper] - temperatures[upper - 1])
+    blended = {}
+    for name, value in colder.items():
+        if name not in hotter:
+            raise MeasureError(f"the table {name} is missing at {temperatures[upper]:.4g} C")
+        other = hotter[name]
+        if isinstance(value, list):
+            if not isinstance(other, list) or len(other) != len(value):
+                raise MeasureError(f"the table {name} changes its length between temperatures")
+            blended[name] = [a + weight * (b - a) for a, b in zip(value, other)]
+        else:
+            blended[name] = value + weight * (other - value)
+    return blended
+
+
+def balance_codes(tables, temperatures):
+    # The code, in LSB with its fraction, at which the replica's gm meets the balance
+    codes = []
+    for temperature in temperatures:
+        table = blend_tables(tables, temperature)
+        tail = interpolate(table["balance_gm"], table["gm_points"], table["tail_points"])
+        codes.append(interpolate(tail, table["code_current"], list(range(len(table["code_current"])))))
+    return codes
+
+
+def tracking_errors(tables, temperatures, codes):
+    # Balance less the channels' position, the code with its half unit, in LSB
+    if len(temperatures) != len(codes):
+        raise MeasureError("the temperatures and codes differ in length")
+    errors = []
+    for temperature, code, balance_code in zip(temperatures, codes, balance_codes(tables, temperatures)):
+        table = blend_tables(tables, temperature)
+        position = interpolate(table["rounded_current"][code], table["code_current"],
+                               list(range(len(table["code_current"]))))
+        errors.append(balance_code - position)
+    return errors
+
+
+def gm_errors(tables, temperatures, codes):
+    # gm of the channels' tail, the code with its half unit, against f x C, in percent
+    if len(temperatures) != len(codes):
+        raise MeasureError("the temperatures and codes differ in length")
+    errors = []
+    for temperature, code in zip(temperatures, codes):
+        table = blend_tables(tables, temperature)
+        gm = interpolate(table["rounded_current"][code], table["tail_points"], table["gm_points"])
+        errors.append(100 * (gm / table["fc"] - 1))
+    return errors
+
+
+def code_changes(codes):
+    # Number of code changes and the largest single change
+    if not codes:
+        raise MeasureError("no code to count changes in")
+    steps = [abs(later - earlier) for earlier, later in zip(codes, codes[1:])]
+    return sum(1 for step in steps if step), max(steps, default=0)
+
+
+def worst(values):
+    # The value of largest magnitude, with its sign
+    if not values:
+        raise MeasureError("no value to pick the worst of")
+    return max(values, key=abs)
+
+
+def track_samples(points):
+    # Read the ramp's samples, each time, temperature, code, lock and cal_en, refusing a lost lock
+    samples = []
+    for time, temperature, code, lock, cal_en in points:
+        if code != int(code) or not 0 <= code <= 63:
+            raise MeasureError(f"the sample at {time:.3f} us holds code {code}, not a 6-bit code")
+        if lock != 1:
+            raise MeasureError(f"lock is low at {time:.3f} us, during the ramp")
+        if samples and time <= samples[-1]["time"]:
+            raise MeasureError(f"the sample at {time:.3f} us does not follow {samples[-1]['time']:.3f} us")
+        samples.append({"time": time, "temperature": temperature, "code": int(code), "cal_en": int(cal_en)})
+    if not samples:
+        raise MeasureError("the ramp gave no sample")
+    return samples
