@@ -80,6 +80,17 @@ crossings-trim: rtl layout clean-tree
 	@mkdir -p $(RECORDS)
 	{ $(RECORD_HEADER); signoff sim $(CROSSINGS) trim --corner $(CROSSING_CORNERS),tt --samples 0 -j $(CROSSING_JOBS) --out build/crossings_trim 2>&1; } | tee $(RECORDS)/crossings_trim.txt
 
+# Characterise the blocks at -20, 27 and 85 C at one corner's process and supply, then run the
+# model's background checks over a 100 ms temperature ramp, for example make model-tracking CORNER=ss_cold
+# Leave out a saved characterisation, so that the record always comes from its own.
+TRACKING_JOBS ?= 1
+.PHONY: model-tracking
+model-tracking: rtl layout clean-tree
+	@mkdir -p $(RECORDS)
+	{ $(RECORD_HEADER); env -u MODEL_TRACKING_TABLES MODEL_TRACKING_JOBS=$(TRACKING_JOBS) \
+	    signoff sim benches/tracking.toml model_tracking --corner $(CORNER) --samples 0 --out build/model_tracking 2>&1; } \
+	  | tee $(RECORDS)/model_tracking.txt
+
 # Trim the ten mismatch samples at ss_cold and ff_hot
 samples-corners: rtl layout clean-tree
 	@mkdir -p $(RECORDS)

@@ -196,7 +196,7 @@ def main():
           flush=True)
     text = run_ramp(folder, binary, supply)
     samples = track_samples(read_points(text, "track_sample", 5))
-    checks = read_figures(text, ["checks"])["checks"][0]
+    figures = read_figures(text, ["checks", "recal_periods"])
     model.report("ramp run", started)
 
     # Compare the code with the balance at each sample
@@ -208,7 +208,8 @@ def main():
     errors = tracking_errors(tables, temperatures, codes)
     gm = gm_errors(tables, temperatures, codes)
 
-    print(f"checks = {checks:.0f}")
+    print(f"recal_periods = {figures['recal_periods'][0]:.0f}")
+    print(f"checks = {figures['checks'][0]:.0f}")
     print(f"code_changes = {changes}")
     print(f"largest_step = {largest_step}")
     print(f"first_code = {codes[0]}")
@@ -216,9 +217,11 @@ def main():
     print(f"balance_cold_code = {balances[0]:.3f}")
     print(f"balance_hot_code = {balances[-1]:.3f}")
     print(f"balance_travel_lsb = {travel:.3f}")
-    print(f"dither_free = {'yes' if changes <= travel + 1 else 'no'}")
+    print(f"changes_over_travel = {changes - travel:.3f}")
     print(f"tracking_error_lsb = {worst(errors):.3f}")
     print(f"gm_error_pct = {worst(gm):.3f}")
+    print(f"gm_error_low_pct = {min(gm):.3f}")
+    print(f"gm_error_high_pct = {max(gm):.3f}")
     for temperature in TEMPERATURES:
         comparison = characterised[temperature]["comparison"]
         print(f"balance_ratio_{folder_name(temperature)} = {comparison['ratio']:.5f}")

@@ -52,6 +52,7 @@ module model_tracking_tb;
         if (!$value$plusargs("sample_ns=%f", sample_ns)) $fatal(1, "model_tracking_tb: no +sample_ns");
         $display("model_tracking_tb: supply %.3f V, %.1f to %.1f C over %.1f ms, a sample every %.1f us",
                  supply, cold, hot, ramp_ns / 1e6, sample_ns / 1e3);
+        $display("recal_periods = %0d", dut.sar.RECAL_PERIODS);
     end
 
     // Run the bench clock, first rising edge at 50 ns

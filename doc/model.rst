@@ -112,6 +112,66 @@ temperature in ``SIGNOFF_TEMP`` and stops when it is missing. Any failed simulat
 
 The long-ramp and linearity figures are for information and gate nothing.
 
+Tracking over a temperature ramp
+--------------------------------
+
+With recal high the SAR checks the code every 1,024 bit periods after lock and steps it by one
+code when the balance has left the channels' position by more than 3/4 LSB. The tracking record
+shows this over the specification's whole temperature range, which no transistor run can reach.
+Run it on a clean tree at one corner's process and supply::
+
+    make model-tracking CORNER=tt
+
+The bench characterises the blocks at -20, 27 and 85 C with the model bench's own decks and
+code, each temperature in a folder of its own with the corner's header at that temperature. It
+builds the model with the 27 C parameters and the SAR at the product's interval, runs the
+start-up search at -20 C and then ramps the temperature from lock to 85 C in 100 ms of model
+time, about 60 checks. Every 10 us the test bench (``benches/model_tracking_tb.sv``) loads the
+DAC, replica and balance tables interpolated linearly in temperature between the two
+characterisations around it, and records the temperature and the code. The record is written to
+``benches/records/model_tracking.txt``, with the failure and its reason when a stage fails.
+
+The characterisation costs about three times the model bench's own, some 16 CPU-minutes at tt,
+most of it in the window decks. ``TRACKING_JOBS=3`` runs the three temperatures at once, when
+the machine has the cores to spare. The ramp itself takes about a minute in Icarus.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``checks``
+     - Background checks run over the ramp
+   * - ``code_changes``, ``largest_step``
+     - Code changes over the ramp and the largest single change, which must be one code
+   * - ``first_code``, ``last_code``
+     - The code at lock, at -20 C, and at the end of the ramp
+   * - ``balance_cold_code``, ``balance_hot_code``
+     - The code, with its fraction, at which the replica's gm meets the comparison's balance at
+       -20 C and at 85 C, from the characterised tables
+   * - ``balance_travel_lsb``
+     - The balance's largest minus its smallest code over the ramp
+   * - ``changes_over_travel``
+     - Code changes less the balance's travel. Above 1 the code has dithered
+   * - ``tracking_error_lsb``
+     - The largest distance of the balance from the channels' position, the code with its half
+       unit, in LSB. It is 3/4 LSB plus the balance's drift over one interval
+   * - ``gm_error_pct``, ``gm_error_low_pct``, ``gm_error_high_pct``
+     - The channels' gm against f x C over the ramp, the worst by magnitude and the two ends of its
+       range. It holds the comparison's own error, which the balance ratio carries
+   * - ``balance_ratio_temperature_m20`` and the others
+     - The comparison's balance ratio at each characterised temperature
+
+The test bench divides each temperature's DAC table by the reference model's temperature scale,
+because the DAC model multiplies that scale back in while each table already holds the reference
+current of its own temperature. It also takes the latch offset out of the balance it loads, since
+the comparison model adds the offset at its decision. To rerun the ramp on a saved
+characterisation while you work on the test bench, set ``MODEL_TRACKING_TABLES`` to the
+``characterisation.json`` of an earlier run. The make target ignores it, so that a record always
+comes from its own characterisation.
+
+The figures are datasheet records and gate nothing.
+
 Logic bench
 -----------
 
