@@ -53,8 +53,15 @@ def characterise_at(env, temperature):
     os.makedirs(folder, exist_ok=True)
     local = dict(env, SIGNOFF_DIR=folder, SIGNOFF_HEADER=header_at(env["SIGNOFF_HEADER"], temperature, folder))
     print(f"model_tracking: characterising at {temperature:g} C in {folder}", flush=True)
-    blocks = model.characterise(local, temperature, model.cpu_seconds())
+    try:
+        blocks = model.characterise(local, temperature, model.cpu_seconds())
+    except MeasureError as error:
+        raise MeasureError(f"at {temperature:g} C, {error}")
     print(f"model_tracking: {temperature:g} C done, balance {blocks['comparison']['ratio']:.5f} x fC", flush=True)
+
+    # Keep each temperature's blocks, so that a later failure leaves them readable
+    with open(os.path.join(folder, "blocks.json"), "w") as handle:
+        json.dump(blocks, handle)
     return blocks
 
 

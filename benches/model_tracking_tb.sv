@@ -116,11 +116,14 @@ module model_tracking_tb;
     end
 
     // Report each check as it ends
+    // Flush each line, since vvp buffers its output into a pipe.
     always @(negedge dut.cal_en) begin
         #1;
-        if (lock && checks > 0)
+        if (lock && checks > 0) begin
             $display("model_tracking_tb: check %0d ended at %.3f ms, %.2f C, code %0d", checks, $realtime / 1e6,
                      temperature, trim);
+            $fflush();
+        end
     end
 
     // Search at the coldest temperature, then ramp from lock and sample as it goes
@@ -134,6 +137,7 @@ module model_tracking_tb;
                 @(posedge lock);
                 ramp_start = $realtime;
                 $display("model_tracking_tb: locked at code %0d at %.3f us, ramping", trim, $realtime / 1e3);
+                $fflush();
                 while ($realtime - ramp_start < ramp_ns) begin
                     follow(cold + (hot - cold) * ($realtime - ramp_start) / ramp_ns);
                     $display("track_sample %.3f %.4f %0d %0d %0d", $realtime / 1e3, temperature, trim, lock,

@@ -17,6 +17,9 @@ module ab_reference_model (
     localparam real STEP_NS = 5.0;
 
     real  settled_current;
+    real  supply_headroom;
+    real  table_vdda;
+    real  table_temperature;
     real  running_ns;
     logic supply_ok;
     logic current_ok;
@@ -26,6 +29,8 @@ module ab_reference_model (
     initial begin
         core_current = 0.0;
         running_ns = 0.0;
+        table_vdda = -1.0;
+        table_temperature = -1000.0;
         headroom = 0.0;
         supply_ok = 1'b0;
         current_ok = 1'b0;
@@ -36,9 +41,16 @@ module ab_reference_model (
 
     always #(STEP_NS) begin
         // Scale the settled current with supply and temperature
-        settled_current = interpolate(vdda, supply_points, current_points)
-                          * interpolate(temperature, temperature_points, temperature_scale)
-                          / interpolate(CORNER_TEMPERATURE, temperature_points, temperature_scale);
+        // Look the tables up again only when the supply or the temperature has moved, since the
+        // lookups cost most of a long run at a settled supply.
+        if (vdda != table_vdda || temperature != table_temperature) begin
+            settled_current = interpolate(vdda, supply_points, current_points)
+                              * interpolate(temperature, temperature_points, temperature_scale)
+                              / interpolate(CORNER_TEMPERATURE, temperature_points, temperature_scale);
+            supply_headroom = interpolate(vdda, supply_points, headroom_points);
+            table_vdda = vdda;
+            table_temperature = temperature;
+        end
 
         // Start the core a fixed delay after en, once the supply can carry it
         // The delay stands for the start-up leg pulling the core out of its zero state.
@@ -47,7 +59,7 @@ module ab_reference_model (
         core_current = running_ns > START_DELAY_NS ? settled_current : 0.0;
 
         // Read the diode copy's level, held low while the core is off
-        headroom = core_current > CURRENT_TRIP ? interpolate(vdda, supply_points, headroom_points) : 0.0;
+        headroom = core_current > CURRENT_TRIP ? supply_headroom : 0.0;
 
         // Check supply and core current
         if (vdda > SUPPLY_TRIP_RISE) supply_ok = 1'b1;
