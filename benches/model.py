@@ -214,12 +214,12 @@ WINDOW_VECTORS = {"vout": "v(vout)", "vg": "v(vg)", "vref": "v(vref)", "rst": "v
                   "strobe": "v(strobe)"}
 
 
-def window(env, tail_low, tail_high):
+def window(env, tail_low, tail_high, step_ns):
     # Run the calibration core alone at two replica tails and read each window
     folder = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
     trim.run(deck("window", env, tail_low_ua=f"{tail_low * 1e6:.6g}", tail_high_ua=f"{tail_high * 1e6:.6g}",
-                  step_ns=trim.STEP_NS, periods=WINDOW_PERIODS), "window", folder)
+                  step_ns=step_ns, periods=WINDOW_PERIODS), "window", folder)
     table = read_wrdata(os.path.join(folder, "window.txt"), list(WINDOW_VECTORS.values()))
     time = table["time"]
     wave = {key: table[name] for key, name in WINDOW_VECTORS.items()}
@@ -332,7 +332,7 @@ def run_model(folder, binary, name, arguments):
     return figures["lock_us"][0], int(figures["lock_code"][0]), figures["ref_ok_us"][0]
 
 
-def characterise(env, temperature, started):
+def characterise(env, temperature, started, window_step_ns=trim.STEP_NS):
     # Characterise the blocks at one temperature and find the comparison's balance
     reference_values = reference(env)
     reference_values["temperature"] = temperature
@@ -347,7 +347,7 @@ def characterise(env, temperature, started):
     tails = [interpolate(ratio * fc, replica_values["gm"], replica_values["tail"]) for ratio in BRACKET]
     gm_ends = [interpolate(tail, replica_values["tail"], replica_values["gm"]) for tail in tails]
     print(f"model: running the windows at tails of {tails[0] * 1e6:.4f} and {tails[1] * 1e6:.4f} uA", flush=True)
-    results, vg = window(env, tails[0], tails[1])
+    results, vg = window(env, tails[0], tails[1], window_step_ns)
     report("windows run", started)
     low, stepped, high = (result["value"] for result in results[1:])
     balanced, gain = bracketed_balance((gm_ends[0], low), (gm_ends[1], high))

@@ -9,6 +9,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError, read_figures
 import model
+import trim
 from model_measure import (balance_codes, blend_tables, code_changes, gm_errors, read_points, track_samples,
                            tracking_errors, worst)
 
@@ -17,6 +18,11 @@ TEMPERATURES = [-20.0, 27.0, 85.0]
 
 # Take the reference model's own tables from the middle temperature
 BASE_TEMPERATURE = 27.0
+
+# Run the window decks at half the trim loop's step
+# At 2.5 ns and tt, 85 C the clock generator's idle copy latch flips within one time step and drops
+# phase 1 in about one period in thirteen, so the windows read packets that never ran.
+WINDOW_STEP_NS = trim.STEP_NS / 2
 
 # Ramp from the coldest to the hottest temperature in 100 ms, starting at lock
 RAMP_MS = 100.0
@@ -54,7 +60,7 @@ def characterise_at(env, temperature):
     local = dict(env, SIGNOFF_DIR=folder, SIGNOFF_HEADER=header_at(env["SIGNOFF_HEADER"], temperature, folder))
     print(f"model_tracking: characterising at {temperature:g} C in {folder}", flush=True)
     try:
-        blocks = model.characterise(local, temperature, model.cpu_seconds())
+        blocks = model.characterise(local, temperature, model.cpu_seconds(), WINDOW_STEP_NS)
     except MeasureError as error:
         raise MeasureError(f"at {temperature:g} C, {error}")
     print(f"model_tracking: {temperature:g} C done, balance {blocks['comparison']['ratio']:.5f} x fC", flush=True)
@@ -183,7 +189,7 @@ def main():
         characterised = load_tables(saved)
     else:
         print(f"model_tracking: characterising at {corner}, {supply:g} V, {len(TEMPERATURES)} temperatures, "
-              f"{jobs} at once", flush=True)
+              f"{jobs} at once, windows at {WINDOW_STEP_NS:g} ns", flush=True)
         characterised = characterise_all(env, jobs)
         with open(os.path.join(folder, "characterisation.json"), "w") as handle:
             json.dump({f"{temperature:g}": blocks for temperature, blocks in characterised.items()}, handle)
