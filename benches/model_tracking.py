@@ -10,8 +10,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError, read_figures
 import model
 import trim
-from model_measure import (balance_codes, blend_tables, code_changes, gm_errors, read_points, track_samples,
-                           tracking_errors, worst)
+from model_measure import (balance_codes, code_changes, gm_errors, read_points, track_samples, tracking_errors,
+                           worst)
 
 # Characterise at the ends and the middle of the specification's temperature range
 TEMPERATURES = [-20.0, 27.0, 85.0]
@@ -20,14 +20,13 @@ TEMPERATURES = [-20.0, 27.0, 85.0]
 BASE_TEMPERATURE = 27.0
 
 # Run the window decks at half the trim loop's step
-# At 2.5 ns and tt, 85 C the clock generator's idle copy latch flips within one time step and drops
-# phase 1 in about one period in thirteen, so the windows read packets that never ran.
+# At 2.5 ns and tt, 85 C the clock generator dropped phase 1 in 5 of the window deck's 64 periods,
+# so the windows read packets that never ran. At 1.25 ns it dropped none.
 WINDOW_STEP_NS = trim.STEP_NS / 2
 
 # Ramp from the coldest to the hottest temperature in 100 ms, starting at lock
 RAMP_MS = 100.0
 SAMPLE_US = 10.0
-CODES = model.CODES
 
 TESTBENCH = os.path.join(os.path.dirname(os.path.abspath(__file__)), "model_tracking_tb.sv")
 
@@ -179,7 +178,10 @@ def main():
     folder = env["SIGNOFF_DIR"]
     corner = env["SIGNOFF_CORNER"]
     supply = float(env["SIGNOFF_VDD"])
-    jobs = int(os.environ.get("MODEL_TRACKING_JOBS", "1"))
+    jobs = os.environ.get("MODEL_TRACKING_JOBS", "1")
+    if not jobs.isdigit() or int(jobs) < 1:
+        raise MeasureError(f"MODEL_TRACKING_JOBS is '{jobs}', not a count of jobs")
+    jobs = int(jobs)
     started = model.cpu_seconds()
 
     # Characterise the blocks at each temperature, or read a saved characterisation

@@ -131,9 +131,13 @@ DAC, replica and balance tables interpolated linearly in temperature between the
 characterisations around it, and records the temperature and the code. The record is written to
 ``benches/records/model_tracking.txt``, with the failure and its reason when a stage fails.
 
-The characterisation costs about three times the model bench's own, some 16 CPU-minutes at tt,
-most of it in the window decks. ``TRACKING_JOBS=3`` runs the three temperatures at once, when
-the machine has the cores to spare. The ramp itself takes about a minute in Icarus.
+The window decks run at 1.25 ns, half the trim loop's step. At 2.5 ns the clock generator
+dropped phase 1 in 5 of 64 periods at tt and 85 C, and the windows then read packets that never
+ran (see the design notes, "Phase 1 dropped at tt and 85 C"). The finer step doubles the
+windows' cost, which is most of the characterisation. At tt the record took about 1,600
+CPU-seconds to characterise and about 500 more for the ramp in Icarus, one temperature after
+another. ``TRACKING_JOBS=3`` runs the three temperatures at once, when the machine has the cores
+to spare.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +159,8 @@ the machine has the cores to spare. The ramp itself takes about a minute in Icar
      - Code changes less the balance's travel. Above 1 the code has dithered
    * - ``tracking_error_lsb``
      - The largest distance of the balance from the channels' position, the code with its half
-       unit, in LSB. It is 3/4 LSB plus the balance's drift over one interval
+       unit, in LSB. It can reach 3/4 LSB plus the balance's drift over one interval, about
+       0.3 LSB on this ramp at tt
    * - ``gm_error_pct``, ``gm_error_low_pct``, ``gm_error_high_pct``
      - The channels' gm against f x C over the ramp, the worst by magnitude and the two ends of its
        range. It holds the comparison's own error, which the balance ratio carries
