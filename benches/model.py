@@ -214,12 +214,12 @@ WINDOW_VECTORS = {"vout": "v(vout)", "vg": "v(vg)", "vref": "v(vref)", "rst": "v
                   "strobe": "v(strobe)"}
 
 
-def window(env, tail_low, tail_high):
+def window(env, tail_low, tail_high, step_ns):
     # Run the calibration core alone at two replica tails and read each window
     folder = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
     trim.run(deck("window", env, tail_low_ua=f"{tail_low * 1e6:.6g}", tail_high_ua=f"{tail_high * 1e6:.6g}",
-                  step_ns=trim.STEP_NS, periods=WINDOW_PERIODS), "window", folder)
+                  step_ns=step_ns, periods=WINDOW_PERIODS), "window", folder)
     table = read_wrdata(os.path.join(folder, "window.txt"), list(WINDOW_VECTORS.values()))
     time = table["time"]
     wave = {key: table[name] for key, name in WINDOW_VECTORS.items()}
@@ -332,17 +332,8 @@ def run_model(folder, binary, name, arguments):
     return figures["lock_us"][0], int(figures["lock_code"][0]), figures["ref_ok_us"][0]
 
 
-def main():
-    root = os.getcwd()
-    env = environment()
-    folder = env["SIGNOFF_DIR"]
-    vdd = float(env["SIGNOFF_VDD"])
-    temperature = env["SIGNOFF_TEMP"]
-    corner = env["SIGNOFF_CORNER"]
-    started = cpu_seconds()
-
-    # Characterise the blocks
-    print(f"model: characterising the blocks at {corner}", flush=True)
+def characterise(env, temperature, started, window_step_ns=trim.STEP_NS):
+    # Characterise the blocks at one temperature and find the comparison's balance
     reference_values = reference(env)
     reference_values["temperature"] = temperature
     report("reference swept", started)
@@ -356,13 +347,34 @@ def main():
     tails = [interpolate(ratio * fc, replica_values["gm"], replica_values["tail"]) for ratio in BRACKET]
     gm_ends = [interpolate(tail, replica_values["tail"], replica_values["gm"]) for tail in tails]
     print(f"model: running the windows at tails of {tails[0] * 1e6:.4f} and {tails[1] * 1e6:.4f} uA", flush=True)
-    results, vg = window(env, tails[0], tails[1])
+    results, vg = window(env, tails[0], tails[1], window_step_ns)
     report("windows run", started)
     low, stepped, high = (result["value"] for result in results[1:])
     balanced, gain = bracketed_balance((gm_ends[0], low), (gm_ends[1], high))
     offset = latch(env, vg)
     report("latch swept", started)
-    comparison_values = {"ratio": balanced / fc, "gain": gain, "offset": offset}
+    return {"reference": reference_values, "dac": dac_values, "replica": replica_values,
+            "comparison": {"ratio": balanced / fc, "gain": gain, "offset": offset},
+            "fc": fc, "tails": tails, "results": results}
+
+
+def main():
+    root = os.getcwd()
+    env = environment()
+    folder = env["SIGNOFF_DIR"]
+    vdd = float(env["SIGNOFF_VDD"])
+    temperature = env["SIGNOFF_TEMP"]
+    corner = env["SIGNOFF_CORNER"]
+    started = cpu_seconds()
+
+    # Characterise the blocks
+    print(f"model: characterising the blocks at {corner}", flush=True)
+    blocks = characterise(env, temperature, started)
+    reference_values, dac_values, replica_values, comparison_values = (
+        blocks[name] for name in ("reference", "dac", "replica", "comparison"))
+    fc, tails, results = blocks["fc"], blocks["tails"], blocks["results"]
+    low, stepped, high = (result["value"] for result in results[1:])
+    gain, offset = comparison_values["gain"], comparison_values["offset"]
 
     # Run the model from the settled supply, as the transistor loop starts
     write_parameters(folder, corner, reference_values, dac_values, replica_values, comparison_values)
