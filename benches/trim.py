@@ -21,8 +21,8 @@ CHANNELS = 8
 DECIDED_BITS = 6
 
 # Compare the replica's and the channels' diodes, which carry the draws of every device that sets
-# their currents. vbp itself is left out, because the replica's output floats once the integrator
-# is off and its drift couples onto vbp by a tenth of a millivolt.
+# their currents. vbp itself is left out, because it still settles by about 0.06 mV over the
+# 2 us after lock as the step's and the integrator's copies of it go idle.
 SENTINELS = ["v(xdut.ioutr)"] + [f"v(iout{k})" for k in range(CHANNELS)]
 
 LOOP_VECTORS = ["v(lock)", "v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)", "v(trim4)", "v(trim5)",

@@ -408,14 +408,12 @@ Integrator reset state had little phase margin
    integrator below explains. The bench prints every state under pm_deg, and the worst is now
    69.7 degrees at tt, 71.6 at ss_cold and 65.3 at ff_hot.
 
-Replica output floats after lock
+Replica output floated after lock
    After lock the integrator is off and the replica's output still carries gm times the step
-   held on its gates, about 0.24 uA, into the virtual ground, which nothing holds. rout then
-   drifts, and through the replica's source device it moves vbp by about 0.1 mV for a few
-   microseconds. The channels' bias does not depend on rout, so the outputs move by 0.04 mV of
-   diode voltage at most (trim bench, ten samples at tt). The trim bench therefore compares the
-   replica's and the channels' diodes, not vbp, between the search and the held deck. Parking
-   the replica's gates or output at lock stays open in the pending list.
+   held on its gates, about 0.24 uA, into the virtual ground, which nothing held. rout then
+   drifted, and through the replica's source device it moved vbp by about 0.1 mV for a few
+   microseconds. The integrator now parks rout between checks, as "Replica output parked between
+   checks" below says.
 
 ref_ok hysteresis lost in a DC sweep
    The model bench first characterised ref_ok with a DC sweep of vdda. Each point starts from
@@ -897,3 +895,129 @@ What the budget leaves open
    loop's reference and array feed the replica, where the core has a bench vbp and tail, and the
    0.4 to 0.6% between them was not traced. No fix of any term was tried. The ss_cold column's replica-only terms come from
    the replica's own benches at ss_cold, and the swap glitch there was not read.
+
+Background recalibration
+------------------------
+
+The figures of the first five notes in this section come from signoff sim runs of the named
+benches on the schematic, with the array extracted, at commits 95600ec to eceeb82, and those
+of the SAR from its Icarus benches and the flow at commits 87dc87b to 8bd0a86.
+
+Replica offset
+   ab_replica_offset moves the replica alone by 3/4 LSB for the background checks. Each current
+   is a stack of four DAC units on vbp, three in parallel over one in series, with every bulk on
+   vdda, behind the DAC's one-unit cascode and a local cascode bias that runs its diode at the
+   DAC's current density. down steers its stack into ioutr or into a small NMOS dump. up feeds
+   its stack into an NMOS mirror and steers the mirror's sink between ioutr and a PMOS dump.
+   The replica_offset bench reads the edges at code 28 in the LSB of the same replica tail from
+   code 28 to 29, as in the table below. Over ten mismatch samples at tt the up edge spreads
+   from 0.69 to 0.81 LSB (0.04 LSB sigma) and the down edge from -0.78 to -0.72 LSB (0.02 LSB
+   sigma). The block draws about 0.25 uA, and the locked supply current has not been run again.
+
+   ========  ==========  ===========  ========
+   Corner    up (LSB)    down (LSB)   LSB (nA)
+   ========  ==========  ===========  ========
+   tt        0.735       -0.734       60.1
+   ss_cold   0.737       -0.737       61.9
+   ff_hot    0.735       -0.732       69.7
+   ========  ==========  ===========  ========
+
+Up edge followed ioutr
+   With a plain NMOS mirror for up, the sink's drain sat on ioutr while its diode sat at its own
+   gate voltage, and drain-induced gain moved the up edge from 0.74 LSB at ss_cold to 0.79 at tt
+   and 0.82 at ff_hot, while the down edge held near 0.73. Both mirror devices now sit under lvt
+   cascodes biased from the local bias diode, which hold their drains within 10 mV of each
+   other, and the up edge reads 0.735 to 0.737 LSB at the three corners.
+
+Replica output parked between checks
+   After lock, and after every check, cal_en turns vref's generator off, and the replica's
+   output had carried gm times its held step into nodes that nothing held. The integrator now
+   parks rout on a level of its own from cal_en's fall until the first reset of the next check,
+   with both steering switches open, so the parking level never drives vg or vref. A latch of
+   two kit NAND gates is set while cal_en is low and cleared by rst. The level copies vref's
+   generator at about a quarter of its current (a W = 8 um, L = 8 um copy of vbp into a diode and
+   14 segments of res_high_po, and a follower at about 0.9 uA) and always runs, so nothing
+   switches on vbp. It sits at 0.638 V against vref's 0.657 V at tt, 0.560 V against 0.542 V at
+   ss_cold and 0.744 V against 0.797 V at ff_hot, and moves by about 25 mV with 0.45 uA of
+   replica output. A first string of 12 segments sat 106 mV (tt) and 155 mV (ff_hot) below vref,
+   because the L = 8 um copy carries less than the 0.5 uA that its size suggests. In the trim
+   bench at tt, rout holds at 0.622 V after lock, the lock code stays 28 and gm after trim stays
+   +3.07%. vbp still settles by about 0.06 mV over the 2 us after lock, as the step and
+   integrator copies go idle, and vref, vg and vout float down to about 0.37 V between checks.
+   The parking level and the follower add about 1.3 uA to the locked current at tt, an estimate
+   from their levels and resistances.
+
+Code steps spiked the outputs
+   The code_step bench first read 2.15 LSB of excursion on the step from 31 to 32 and 0.57 LSB on
+   the step back at tt. The switches' gate charge and the skew between the rising and falling
+   bits reached idac within tens of picoseconds, and the slew of a fraction of a millivolt
+   coupled into every output through the array's gate-drain capacitance as spikes of about
+   100 ps. The DAC's switches now drive a summing node that reaches idac through 20 kOhm, with
+   about 60 fF on the summing node, which spreads each change over 1 to 2 ns and drops under
+   0.1 V at code 63. The excursion is now 0.095 LSB at tt, 0.044 LSB at ss_cold and 0.147 LSB at
+   ff_hot, and every output settles within 0.05 LSB in 0.21 to 0.23 us. The DAC's worst step
+   error stays within 0.013 LSB at the three corners (dac_sweep bench), the supply shift at
+   ss_cold reads 0.18% at code 63 (supply bench), and the trim loop at tt still locks at code 28
+   with +3.07% (trim bench), its windows reading -195.7 to +55.7 mV.
+
+Trapezoidal ringing in the code-step bench
+   With the trapezoidal rule, each channel meter's current rang from one time step to the next
+   by several LSB after an edge and never died out, so averages and peaks read nonsense. The
+   bench integrates with Gear's method.
+
+Bias diode out of the model's range
+   A single pfet_01v8_lvt of L = 56 um for the offset block's cascode bias diode has no model
+   bin. Three devices of L = 18.7 um in series give the same density.
+
+Check started one clock early
+   The first cut of the background checks raised up one clock before cal_en, because the start of
+   a check set up and left cal_en to the search's start on the next clock. It also counted the
+   interval from the end of each check, so checks started 1,028 bit periods and one clock apart
+   instead of 1,024. A check now starts on the clock that ends a bit period, with cal_en and up
+   together, and the interval counts from one start to the next.
+
+Reset gate could glitch
+   The first cut kept the SAR out of reset through a short loss of ref_ok with a gate of lock,
+   the synchronised recal and the loss counter on the asynchronous reset. That gate could glitch
+   as the counter stepped, and it closed a loop through the asynchronous reset of lock, which
+   Yosys reports as a logic loop. With recal low it also depended on registers that power up
+   unknown, so ref_ok no longer reset the SAR at once from every state. The hold now comes from one
+   flip-flop reset by en alone and is gated by the recal pin itself, so with recal low ref_ok
+   resets the SAR at once as before the mode existed.
+
+Hold buffers stopped the flow
+   The grown SAR stopped the flow in clock tree synthesis with "Max buffer count reached"
+   (RSZ-0060). The constraints apply the clock's 0.5 ns uncertainty to hold as well as setup, and
+   the flow repairs hold to 0.25 ns, so every flip-flop input, reset pin and output needs about
+   0.5 ns of padding at the fast corner, and OpenROAD stops at about 100 hold buffers. The first
+   cut had 53 flip-flops against 24 before the mode, and its 92 endpoints needed more than 100
+   buffers. The interval now counts in the carries of the bit period counter, a loss of ref_ok is
+   timed with the count and the period, and the registers that are cleared or written before
+   they are read have no reset. That leaves 39 flip-flops, which still need about 106 buffers, so
+   the flow skips the stock repair after clock tree synthesis and runs the same repair from the
+   POST_CTS_TCL hook with the cap at 50% of the instances. Margins and constraints are unchanged.
+
+No reset at power-up with en tied high
+   With recal high, a chip that ties en to vdda has no reset from en at power-up. If its
+   registers come up locked with the hold set, the SAR leaves reset only after ref_ok has been low
+   for 32 clocks, and a reference that starts before the clock has run that long keeps a random
+   code, which the checks then walk one code per interval. In Icarus the same state stays unknown,
+   so the reset test raises recal only after en has been low once. This is not fixed.
+
+Phase 1 dropped at tt and 85 C
+   The first tracking record characterised the blocks at -20, 27 and 85 C at tt and 1.8 V. At
+   85 C its window deck read -71.6, +206.0, +71.1 and +151.4 mV in its four periods, so the low
+   tail's window lay above the high tail's and the bench stopped on a negative window gain. The
+   same deck run again with the phases saved shows phase 1, and phase 1s with it, missing at
+   clocks 8, 24, 27, 30 and 53 of 64. At each of them phase 2 falls on the clock edge and rises
+   again within about 1 ns with no phase 1 between, as when the idle copy latch at the end of the
+   delay line follows toggle at once and the delay line never runs. The latch's own nodes were
+   not saved in that run. Each lost period removes one packet, about 120 mV on vout. At half the
+   time step, 1.25 ns, the same deck drops no phase and reads -89.8, -87.3, +80.8 and +77.3 mV
+   (window deck of the model bench, tt, 85 C, 1.8 V, schematic). This looks like the latch flip
+   of "Phase 2 closed over the held gates", which there started phase 2 early and here ends the
+   whole period. The tracking record now runs its window decks at 1.25 ns. The clock
+   generator's table covers 1.6 and 2.0 V only and no sign-off corner or crossing runs tt at
+   85 C, so the trim loop at 2.5 ns there has not been run. A copy stage that holds its state
+   without an idle NAND latch, or a window deck that counts its phase 1 pulses, would catch or
+   remove it.

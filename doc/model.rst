@@ -2,9 +2,10 @@ Real-number model
 =================
 
 The model describes the calibration loop in SystemVerilog real numbers, one module for each
-block, around the unchanged SAR of the chip. It runs in Icarus (``iverilog -g2012``) in about a
-second for a 1 ms supply ramp, so you can use it for records that the transistors cannot afford:
-long and stalled supply ramps, and the trim DAC's full linearity.
+block, around the unchanged SAR of the chip. It runs in Icarus (``iverilog -g2012``) in about
+12 CPU-seconds for a 1 ms supply ramp (make model-tracking's development runs, on a loaded
+machine), so you can use it for records that the transistors cannot afford: long and stalled
+supply ramps, tracking over a temperature ramp, and the trim DAC's full linearity.
 
 Blocks
 ------
