@@ -37,6 +37,10 @@ Pins
      - input
      - High runs the generator. Low powers the reference down, resets the SAR and takes the
        outputs to zero
+   * - recal
+     - input
+     - High keeps the generator tracking after lock with one background check every 1,024 bit
+       periods (1.64 ms). Low holds the code from lock on, as without the mode
    * - clk
      - input
      - 10 MHz clock
@@ -107,7 +111,7 @@ The figures below are given at three corners of the signoff configuration.
 Operation
 ---------
 
-Raise en with vdda up, or tie it to vdda. The reference starts by itself, and its ref_ok signal
+Raise en with vdda up, or tie it to vdda while recal is low. The reference starts by itself, and its ref_ok signal
 releases the SAR once the core current passes the trip of its current check and vdda less a copy
 of the channel's tail-bias diode leaves enough headroom for the outputs. The current check trips
 at 21 to 32% of each corner's core current, where the plan asks for half, as the last section
@@ -172,6 +176,59 @@ These come from the dac_sweep bench (reference and DAC as schematics, array extr
    Change of output current at code 32 as vdda ramps from 1.6 V to 2.0 V, with the output at
    0.45 V and at 1.2 V (ref_supply bench, reference, DAC and array).
 
+Background recalibration
+------------------------
+
+With recal high, the generator keeps tracking after the start-up search has locked, so that a
+slow drift of temperature or supply does not move the channels' gm with it. The channels stay
+at the locked code c with the half unit on, c + 1/2 in LSB. Every 1,024 bit periods (1.64 ms)
+the SAR runs one check while lock stays high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Bit periods
+     - Action
+   * - 0 and 1
+     - cal_en and up rise together. The step, the integrator, the latch and the phases start
+       and settle, and the replica's output leaves its parking level at the first reset
+   * - 2
+     - Window A with up on. The replica alone runs at c + 1/2 + 3/4
+   * - 3
+     - Window B with down on. The replica alone runs at c + 1/2 - 3/4
+   * - end of 3
+     - cal_en falls. The code steps to c + 1 if window A found gm low, else to c - 1 if window
+       B found gm high, else it holds. At 0 and 63 it holds
+
+The block ab_replica_offset moves the replica's tail by 3/4 LSB for the two windows. Each of its
+two currents comes from four copies of the DAC's unit on vbp and is steered to a dump when it is
+off, so nothing on vbp switches. The channels therefore move only when the balance has left
+c + 1/2 by more than 3/4 LSB, and then by one code, after which the balance sits within 1/4 LSB
+inside the new band. A drift of n LSB takes n checks and the code does not dither on noise
+smaller than 1/4 LSB. The band's edges at each corner are rows of the results table.
+
+Between checks the integrator parks the replica's output on a level near the virtual ground's,
+and takes it back at the first reset of the next check. During a check that keeps the code the
+outputs see only the calibration core turning on and off through vbp and the supplies, and the
+recal rows of the results table hold each output's 1 us mean within 0.05 LSB of its value
+before the check. A code step switches the six bits on one clock edge, and the code_step rows
+hold every output within 0.25 LSB of the span between its old and new current, settling within
+0.05 LSB in 2 us. The check's charge adds to the locked supply current at the product's
+interval, and the recal bench prints the sum, I_locked + Q_check / (1,024 x 1.6 us).
+
+While locked with recal high, a loss of ref_ok aborts a check at once and holds the code and
+lock. The SAR resets and searches again only when en falls or ref_ok has stayed low for two bit
+periods (3.2 us), as on a real loss of supply. recal falling ends the checks after the current
+one, and recal rising starts them within one interval.
+
+With recal high, drive en from a power-on reset or raise it once the supplies are up, rather
+than tying it to vdda. If en rises with the supply, the SAR's registers can power up locked with
+the hold set, and a reference that starts within 32 clocks then keeps that random code, which
+the checks walk back one code per interval.
+
+@RECAL_RECORDS@
+
 Performance
 -----------
 
@@ -182,170 +239,8 @@ schematic with estimated wire loads, and the SAR is co-simulated in every whole-
 Mismatch uses signoff's fixed seeds at tt. The model row compares the real-number model with the
 transistor loop at the same corner.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 22 11 11 11 11 12 14 8
-
-   * - Figure
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-     - Mismatch at tt
-     - Source
-     - Bench
-   * - Replica gm after trim, error from f x C of the switched capacitor's own capacitance
-     - within 8%
-     - +3.07% (code 28)
-     - +3.93% (code 25)
-     - +0.19% (code 23)
-     - +1.70 to +4.74% (9 of 10 samples, codes 26 to 33; sample 4's loop aborts)
-     - schematic, array extracted
-     - trim
-   * - Replica gm after trim (stretch)
-     - within 4%
-     - met
-     - met
-     - met
-     -
-     - schematic, array extracted
-     - trim
-   * - Replica gm before trim, code 32 (reported only)
-     - none
-     - +8.79%
-     - +15.45%
-     - +14.30%
-     -
-     - schematic, array extracted
-     - trim
-   * - Channel unity-gain frequency after trim, every output
-     - 334.4 to 425.6 kHz
-     - 392.5 kHz
-     - 397.2 kHz
-     - 375.5 kHz
-     - 378.9 to 410.7 kHz (9 of 10 samples, 72 channels)
-     - schematic, array extracted
-     - trim
-   * - Lock after each 10 us ramp, from the ramp's start
-     - 30 us or less
-     - 21.0 us (codes 28, 29)
-     - 23.1 us (codes 25, 25)
-     - 19.8 us (codes 24, 24)
-     -
-     - schematic, array extracted
-     - startup
-   * - Least output current 1 to 2 us after each lock (reference out of its zero state)
-     - 1.2 uA or more
-     - 2.50 uA
-     - 2.40 uA
-     - 2.61 uA
-     -
-     - schematic, array extracted
-     - startup
-   * - Reference core current 10 us after each ramp
-     - 1.0 uA or more
-     - 2.02 uA
-     - 1.60 uA
-     - 2.63 uA
-     -
-     - schematic
-     - ref_startup
-   * - vdda current after lock, outputs and logic excluded
-     - 40 uA or less at tt
-     - 22.6 uA
-     - 20.0 uA (1)
-     - 27.9 uA (1)
-     -
-     - schematic, array extracted
-     - startup
-   * - Output shift as vdda goes from 1.6 to 2.0 V, codes 0, 32 and 63, output at 0.45 and 1.2 V
-     - under 2%
-     - 0.193%
-     - 0.182%
-     - 0.230%
-     -
-     - schematic, array extracted
-     - supply
-   * - Output-to-output mismatch sigma, code 32
-     - 2% or less
-     -
-     -
-     -
-     - 1.21% (30 samples)
-     - schematic, array extracted
-     - match
-   * - Integrator loop phase margin, worst of its four states (phase 2 onto vg, hold, reset with
-       phase 2 onto vref and open)
-     - 60 deg or more
-     - 69.7 deg
-     - 71.8 deg
-     - 65.4 deg
-     -
-     - schematic
-     - integrator_loop
-   * - Output ripple per volt of 100 kHz supply ripple (stretch)
-     - under 1%/V
-     - 0.39%/V
-     - 0.52%/V
-     - 0.44%/V
-     -
-     - schematic, array extracted
-     - ripple
-   * - Output at 0.45 V against 1.2 V with 4.2 uA in, drawn array alone
-     - within 1%
-     - 0.17%
-     - 0.12%
-     - 0.29%
-     -
-     - extracted array
-     - array
-   * - Model's trim code against the transistor loop's
-     - within 1 LSB
-     - 0 LSB (28, 28)
-     - 0 LSB (25, 25)
-     - 0 LSB (23, 23)
-     -
-     - model against schematic, array extracted
-     - model
-
-(1) The specification bounds supply current at tt only. The startup bench prints it at every
-corner, and these two values come from the same CI run's startup runs at ss_cold and ff_hot.
-
-The SAR's logic is checked on its RTL and through the kit's OpenROAD flow, each once and at no
-analog corner.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 50 20 15 15
-
-   * - Figure
-     - Limit
-     - Value
-     - Bench
-   * - Failed checks of the logic bench around the model
-     - 0
-     - 0
-     - logic
-   * - Checks made by the logic bench
-     - 64 or more
-     - 269
-     - logic
-   * - Unknown outputs after reset and after a loss of ref_ok, in Icarus
-     - 0
-     - 0
-     - reset
-   * - Violations after detailed routing, sky130hd
-     - 0
-     - 0
-     - flow
-   * - Worst setup or hold slack at the slow corner (ss, -40 C, 1.60 V), 5% derate
-     - 0 ns or more
-     - +1.703 ns
-     - flow
-   * - Worst setup or hold slack at the fast corner (ff, -40 C, 1.95 V), 5% derate
-     - 0 ns or more
-     - +0.245 ns
-     - flow
+.. results: begin, generated by make results-tables
+.. results: end
 
 .. figure:: plots/trim_gm.png
    :width: 75%
