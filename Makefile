@@ -163,6 +163,18 @@ datasheet-plots: rtl layout layout-plot
 	$$(python3 -c "import matplotlib" 2>/dev/null && echo python3 || echo $(PLOT_VENV)/bin/python) \
 	  doc/plots.py $(PLOT_RUN) --name "$(PLOT_RUN_NAME)" --benches $(PLOT_BUILD) --out doc/plots
 
+# Draw the tracking plot from the recorded run, for example
+# make tracking-plot TRACKING_RUN_NAME="make recal-tracking at commit abc1234"
+TRACKING_WAVE ?= build/recal_tracking/spec/recal_tracking/tt/tracking_wave.txt
+TRACKING_RUN_NAME ?=
+.PHONY: tracking-plot
+tracking-plot:
+	@test -n "$(TRACKING_RUN_NAME)" || { echo "tracking plot: name the run with TRACKING_RUN_NAME"; exit 1; }
+	@python3 -c "import matplotlib" 2>/dev/null || test -x $(PLOT_VENV)/bin/python || \
+	  { echo "plots: installing matplotlib in $(PLOT_VENV)"; python3 -m venv $(PLOT_VENV) && $(PLOT_VENV)/bin/pip install -q matplotlib; }
+	$$(python3 -c "import matplotlib" 2>/dev/null && echo python3 || echo $(PLOT_VENV)/bin/python) \
+	  doc/tracking_plot.py $(TRACKING_WAVE) --name "$(TRACKING_RUN_NAME)" --out doc/plots/tracking.png
+
 # Write the README's and the datasheet's results tables from one sign-off run, for example
 # make results-tables RESULTS_RUN=build/signoff/arkose_bias RESULTS_RUN_NAME="CI at commit abc1234"
 RESULTS_RUN ?= build/signoff/arkose_bias

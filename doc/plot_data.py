@@ -158,3 +158,13 @@ def find_file(folders, bench, corner, name):
         if found:
             return found[0]
     raise PlotDataError(f"no run of {bench} at {corner} under {' or '.join(folders)} left {name}")
+
+
+def tracking(path, level=0.8):
+    # Read time in us, vdda, the code and the first output's current in uA from the tracking run
+    bits = [f"v(trim{k})" for k in range(6)]
+    wave = read_table(path, ["v(vdda)"] + bits + ["i(v.xloads.vm0)"])
+    time_us = [time * 1e6 for time in wave["scale"]]
+    codes = codes_from_bits([wave[bit] for bit in bits], level)
+    current_ua = [abs(current) * 1e6 for current in wave["i(v.xloads.vm0)"]]
+    return time_us, wave["v(vdda)"], codes, current_ua

@@ -6,7 +6,7 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "doc"))
-from plot_data import (PlotDataError, change_from, codes_from_bits, find_file, read_figures, read_table,
+from plot_data import (PlotDataError, change_from, codes_from_bits, find_file, read_figures, read_table, tracking,
                        read_values, row_values, split_where, transfer, value_at)
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
@@ -158,3 +158,22 @@ def test_find_file_takes_the_first_folder(tmp_path):
     write(own, "again/spec/startup/tt/startup_wave.txt", "")
     with pytest.raises(PlotDataError):
         find_file([own], "startup", "tt", "startup_wave.txt")
+
+
+def test_tracking_wave(tmp_path):
+    # Read codes 28 and 29 and the output current in uA from a two-point tracking waveform
+    names = "time v(vdda) " + " ".join(f"v(trim{k})" for k in range(6)) + " i(v.xloads.vm0)"
+    path = write(tmp_path, "tracking_wave.txt", names + "\n"
+                 "1e-06 1.8 0 0 1.8 1.8 1.8 0 -2.5e-06\n"
+                 "2e-06 1.8 1.8 0 1.8 1.8 1.8 0 -2.56e-06\n")
+    time_us, vdda, codes, current_ua = tracking(path)
+    assert time_us == pytest.approx([1.0, 2.0])
+    assert codes == [28, 29]
+    assert current_ua == pytest.approx([2.5, 2.56])
+
+
+def test_tracking_wave_lacks_a_bit(tmp_path):
+    # Refuse a waveform without every trim bit
+    path = write(tmp_path, "tracking_wave.txt", "time v(vdda) v(trim0) i(v.xloads.vm0)\n1e-6 1.8 0 -2e-6\n2e-6 1.8 0 -2e-6\n")
+    with pytest.raises(PlotDataError):
+        tracking(path)
