@@ -227,7 +227,40 @@ than tying it to vdda. If en rises with the supply, the SAR's registers can powe
 the hold set, and a reference that starts within 32 clocks then keeps that random code, which
 the checks walk back one code per interval.
 
-@RECAL_RECORDS@
+The runs below are kept outside CI and gate nothing. Each transistor run uses a SAR built with a
+check every five bit periods instead of 1,024, one more than a check lasts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Run
+     - Result
+   * - Background check at ss_cold and ff_hot, recal bench (make recal-corners at commit 0c3c04f,
+       schematic, array extracted)
+     - The checks keep codes 25 and 24. The worst output's 1 us mean moves by 0.031 LSB at
+       ss_cold and 0.004 LSB at ff_hot. The locked current is 22.3 and 31.2 uA and one check
+       draws 538 and 1,075 pC, so the product's interval adds 0.33 and 0.66 uA
+   * - Tracking after a clock step, recal_tracking bench at tt (make recal-tracking at commit
+       4d8fc9d, schematic, array extracted)
+     - The search locks at code 28 at 14.05 us and the clock steps to 10.3 MHz 2 us later, which
+       raises f x C by 3%. The first two checks step the code to 29 and 30, one code each, and
+       the third holds 30. In the fourth check vdda dips to 1.0 V for 0.5 us, ref_ok falls, and
+       the check ends at once with code 30 and lock held high throughout
+   * - Tracking over a temperature ramp from -20 to 85 C in 100 ms, the real-number model at tt
+       with the product's interval, its blocks characterised on the schematic at -20, 27 and
+       85 C (make model-tracking at commit e9ce598)
+     - 61 checks make 17 code changes of one code each, from code 20 at -20 C to 37 at 85 C,
+       while the balance travels 17.45 LSB, so the code never dithers. The worst tracking error
+       is 1.02 LSB and the channels' gm lies +1.27 to +3.68% from f x C over the ramp. The error
+       passes 3/4 LSB because the balance drifts about 0.28 LSB in each interval on this ramp
+
+.. figure:: plots/tracking.png
+   :width: 90%
+
+   vdda, the trim code and iout0 in the recorded tracking run at tt (make recal-tracking at
+   commit 4d8fc9d, drawn by make tracking-plot). The outputs sag while vdda is at 1.0 V and
+   recover with the code unchanged.
 
 Performance
 -----------
@@ -337,7 +370,7 @@ Area
 The distribution array, the only analog block drawn so far, measures 2,387 um2. It is drawn in
 common-centroid placement with dummy fingers at both ends and the cascodes in a second row, and
 its DRC is clean and its LVS matches. The SAR, placed and routed alone by the flow bench on
-sky130hd at 30% core utilisation, takes a die of 4,192 um2 with 2,107 um2 of cells. The other
+sky130hd at 30% core utilisation, @SAR_AREA@ The other
 analog blocks are not drawn, so no area is given for the whole generator.
 
 .. figure:: ab_mirror_array_layout.png
@@ -370,9 +403,14 @@ Unmet and open items
      - The search locks at code 58, five codes from the top, where the plan asks for eight
    * - Ten samples at ss_cold and ff_hot
      - The make target that trims them is built but not yet run
-   * - Replica output after lock
-     - The replica's output floats once the integrator is off and moves vbp by about 0.1 mV for
-       a few microseconds after lock
+   * - Power-up with recal high and en tied to vdda
+     - The SAR's registers can come up locked with the hold set, and a reference that starts
+       within 32 clocks then keeps that random code. Drive en from a power-on reset when recal
+       is high, as the section on background recalibration says
+   * - Phase 1 at tt and 85 C
+     - The model's window deck at tt, 85 C and 1.8 V dropped phase 1 at 5 of 64 clocks at the
+       loops' 2.5 ns step and none at 1.25 ns. The cause is not traced, and no whole-loop bench
+       runs tt at 85 C
    * - Trip of ref_ok's current check
      - The check trips at 21 to 32% of each corner's core current with vbp forced, where the plan
        asks for half. The SAR could then begin its settling wait while the core current is still

@@ -70,14 +70,14 @@ Its DRC is clean in the kit's KLayout deck and in Magic, its LVS matches, and wi
 output at 0.45 V stays within 0.17% (tt), 0.12% (ss_cold) and 0.29% (ff_hot) of its current at
 1.2 V on the extracted netlist, against 1%. It measures 2,387 um2.
 
-Five faults are planted in `tests/faults/`, each a patch that signoff applies to a copy. Four
+Six faults are planted in `tests/faults/`, each a patch that signoff applies to a copy. Five
 belong to this configuration: the reference without its cascodes, aimed at supply_shift; the
 lock flop left out of the SAR's reset, aimed at the reset test; bit 4 of the trim DAC built with
 fifteen units instead of sixteen, aimed at the DAC's own sweep and the project's row dac_dnl
-(every step within half an LSB); and the decision latch's inputs swapped at the top level,
-aimed at the typical trim run's row function_tt. The fifth, the drawn array's left dummy gate
-landing on idac, belongs to the array's configuration and its LVS. In the CI run at commit 63849c8 all four of this configuration were caught, in 807 s of
-the run, and the array's by its own configuration.
+(every step within half an LSB); the decision latch's inputs swapped at the top level, aimed at
+the typical trim run's row function_tt; and the background check's steps reversed, so that the
+code walks away from the balance, aimed at the logic bench. The sixth, the drawn array's left
+dummy gate landing on idac, belongs to the array's configuration and its LVS. @FAULTS_RUN@
 
 Runs kept outside CI are make targets that write their record, with the commit that made it,
 under `benches/records/`. The targets refuse a tree with local changes. Records older than the
@@ -95,6 +95,9 @@ changes, as their first line says, and stand in the pending list until they are 
 | Typical trim loop at half the time step (1.25 ns) | `make half-step`, commit c8efd16 with local changes | the same six decisions, code 28 and gm +3.08% as at 2.5 ns, on that earlier design |
 | en pulsed low for 2 us during a search and after lock, tt, and a 60 us supply ramp at ff_hot | `make recorded-runs`, commit 21349dd with local changes | lock 15.2 us after each return of en, code 28 both times; on the 60 us ramp ref_ok at 1.28 V and lock 53.0 us after the ramp's start, code 24 |
 | Start from seeded random SAR states (seeds 1 and 2), tt | `make random-start`, commit e6171d3 with local changes | both clear at the first clock edge and lock on codes 29 and 28 against trim's 28 |
+| Background check at ss_cold and ff_hot, recal bench | `make recal-corners`, commit 0c3c04f | codes 25 and 24 kept, worst output move 0.031 LSB (ss_cold) and 0.004 LSB (ff_hot), locked current plus one check's charge at 1,024 bit periods 22.6 and 31.9 uA |
+| Tracking at tt after the clock steps from 10.0 to 10.3 MHz 2 us after lock, with a 0.5 us dip of vdda to 1.0 V in the fourth check, checks five bit periods apart | `make recal-tracking`, commit 4d8fc9d | lock at code 28, the next two checks step to 29 and 30, the third holds 30, and the dip aborts the fourth with code 30 and lock held |
+| The model's background checks over a temperature ramp from -20 to 85 C in 100 ms, blocks characterised at -20, 27 and 85 C at tt | `make model-tracking`, commit e9ce598 | 61 checks, 17 changes of one code against a balance travel of 17.45 LSB, no dither, worst tracking error 1.02 LSB, gm +1.27 to +3.68% from f x C |
 
 The model bench also prints start-up over 100 us and 1 ms ramps and over ramps that stall near
 ref_ok's threshold, and the DAC's linearity, at each corner. The datasheet lists them.
