@@ -426,4 +426,8 @@ No release is cut while any open item stands.
 Figure sources
 --------------
 
+The tracking plot, plots/tracking.png, is drawn by ``make tracking-plot`` (doc/tracking_plot.py)
+from the waveform of make recal-tracking at commit 4d8fc9d. The other pictures come from
+``make datasheet-plots`` as listed below.
+
 .. include:: plots/sources.rst
