@@ -395,10 +395,6 @@ Unmet and open items
    * - gm within 4% after trim (stretch)
      - Met at the three corners, missed at the crossing ss_cold_2v0 (+4.45%) and in one of the
        ten tt samples (+4.74%). The stretch row gates nothing
-   * - Mismatch sample 4
-     - The transistor loop of tt sample 4 stops at its first clock edge, where ngspice aborts the
-       transient. The cause is numerical and not yet found, so the two sample rows hold nine of
-       their ten values
    * - Code margin at ff, 2.0 V, 85 C with the passives high
      - The search locks at code 58, five codes from the top, where the plan asks for eight
    * - Ten samples at ss_cold and ff_hot

@@ -1004,6 +1004,17 @@ No reset at power-up with en tied high
    code, which the checks then walk one code per interval. In Icarus the same state stays unknown,
    so the reset test raises recal only after en has been low once. This is not fixed.
 
+Mismatch sample 4 stopped at its first clock edge
+   The trim loop of tt mismatch sample 4 aborted at 51 ns, the first clock edge, in every CI run
+   from commit 2677caa to 9659c04, with a time step too small at the bench channel 7's meter.
+   Leaks on the channels' nodes, rshunt, a later first edge and the integrator's idle switches
+   held off did not remove it, and a netlist whose later devices drew other mismatch ran on. Its
+   cause was never found. Once the DAC's switches drove idac through the summing node's 20 kOhm
+   and 60 fF and the offset block and the parking level joined the netlist, the same sample ran
+   to lock at code 29 with gm +0.48% (the CI run of commit 8ce1b28, stopped after its trim runs,
+   schematic). The change of the draws' order or of the matrix may have moved it past the abort,
+   so the abort may come back in another netlist.
+
 Phase 1 dropped at tt and 85 C
    The first tracking record characterised the blocks at -20, 27 and 85 C at tt and 1.8 V. At
    85 C its window deck read -71.6, +206.0, +71.1 and +151.4 mV in its four periods, so the low
