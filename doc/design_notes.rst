@@ -1011,7 +1011,7 @@ Mismatch sample 4 stopped at its first clock edge
    held off did not remove it, and a netlist whose later devices drew other mismatch ran on. Its
    cause was never found. Once the DAC's switches drove idac through the summing node's 20 kOhm
    and 60 fF and the offset block and the parking level joined the netlist, the same sample ran
-   to lock at code 29 with gm +0.48% (the CI run of commit 8ce1b28, stopped after its trim runs,
+   to lock at code 29 with gm +0.48% (a CI run of commit 8ce1b28 that was stopped during its trim runs,
    schematic). The change of the draws' order or of the matrix may have moved it past the abort,
    so the abort may come back in another netlist.
 
