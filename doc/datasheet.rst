@@ -388,13 +388,13 @@ Unmet and open items
    * - Item
      - Status and reason
    * - gm within 2% after trim (the plan's aim)
-     - +3.07% at tt, +3.93% at ss_cold and +0.19% at ff_hot, and +1.55 to +4.45% at the
-       crossings. The comparator still balances above f x C by the one-sign terms of the design
+     - +3.07% at tt, +3.93% at ss_cold and +1.93% at ff_hot, and -0.10 to +5.27% over the ten
+       tt samples. The comparator still balances above f x C by the one-sign terms of the design
        notes' budget: the replica's charge (mirror lag, compression), the vg capacitor at the
        chop reversals, plate A's parasitic, the packet lag and the latch's charge on vg
    * - gm within 4% after trim (stretch)
-     - Met at the three corners, missed at the crossing ss_cold_2v0 (+4.45%) and in one of the
-       ten tt samples (+4.74%). The stretch row gates nothing
+     - Met at the three corners, missed in tt sample 5 (+5.27%) and, on an earlier design, at the
+       crossing ss_cold_2v0 (+4.45%). The stretch row gates nothing
    * - Code margin at ff, 2.0 V, 85 C with the passives high
      - The search locks at code 58, five codes from the top, where the plan asks for eight
    * - Ten samples at ss_cold and ff_hot
