@@ -108,11 +108,13 @@ def cells(values, row, spec, samples_spec):
         corner_cells.append(number(worst(picked, spec), signed, unit) if picked else "")
     mismatch = ""
     if "samples" in row:
-        picked = [value for where, value in values.get(row["samples"], []) if split_where(where)[1] is not None]
+        records = [(split_where(where)[1], value) for where, value in values.get(row["samples"], [])]
+        picked = [value for sample, value in records if sample is not None]
         if picked:
-            count = samples_spec.get("samples", len(picked))
+            drawn = len({sample for sample, _ in records if sample is not None})
+            count = samples_spec.get("samples", drawn)
             mismatch = (f"{number(min(picked), signed, unit)} to {number(max(picked), signed, unit)}"
-                        f" ({len(picked)} of {count})")
+                        f" ({drawn} of {count} samples)")
         else:
             mismatch = "not run"
     return corner_cells, mismatch

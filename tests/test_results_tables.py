@@ -72,10 +72,11 @@ def build(folder, values):
 def test_known_table(tmp_path):
     # Fill each corner with its worst value and the samples' range
     table = build(tmp_path, "gain,tt,3.07,%,schematic\ngain,ss_cold,-5.5,%,schematic\n"
-                            "gain_mismatch,tt sample 1,1.7,%,schematic\ngain_mismatch,tt sample 10,4.74,%,schematic\n"
+                            "gain_mismatch,tt sample 1,1.7,%,schematic\ngain_mismatch,tt sample 1,2.2,%,schematic\n"
+                            "gain_mismatch,tt sample 10,4.74,%,schematic\n"
                             "margin,tt,75.4,deg,schematic\nmargin,tt,69.7,deg,schematic\n"
                             "shift,ff_hot code=0 vout=0.45,0.222,%,schematic\nshift,ff_hot code=0 vout=1.2,0.230,%,schematic\n")
-    assert table[0] == ["Gain error", "within 8%", "+3.07%", "-5.50%", "", "+1.70% to +4.74% (2 of 10)", "bench"]
+    assert table[0] == ["Gain error", "within 8%", "+3.07%", "-5.50%", "", "+1.70% to +4.74% (2 of 10 samples)", "bench"]
     assert table[1] == ["Phase margin", "60 deg or more", "69.7 deg", "", "", "", "bench"]
     assert table[2] == ["Supply shift", "2% or less", "", "", "0.230%", "", "bench"]
 
