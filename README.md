@@ -110,7 +110,11 @@ fifteen units instead of sixteen, aimed at the DAC's own sweep and the project's
 (every step within half an LSB); the decision latch's inputs swapped at the top level, aimed at
 the typical trim run's row function_tt; and the background check's steps reversed, so that the
 code walks away from the balance, aimed at the logic bench. The sixth, the drawn array's left
-dummy gate landing on idac, belongs to the array's configuration and its LVS. @FAULTS_RUN@
+dummy gate landing on idac, belongs to the array's configuration and its LVS. In the CI run at
+commit 177919e four of the five were caught and the array's by its own configuration. The lock
+fault was missed there, because the reset test stopped on the wrong values that follow from
+lock's unknown state and so printed no figure. The test now lets the unknown output fail its row,
+and a patched copy prints unknown_outputs = 1 and ends normally, but no whole CI has run since.
 
 Runs kept outside CI are make targets that write their record, with the commit that made it,
 under `benches/records/`. The targets refuse a tree with local changes. Records older than the
@@ -194,7 +198,7 @@ DAC's summing node run in every loop.
 | One trim run at tt, loop transient | 16.1 CPU-minutes, 24,590 accepted points | 20.9 CPU-minutes, 24,520 accepted points | 6 CPU-minutes |
 | One startup run at tt | 40.6 CPU-minutes, 71,030 accepted points | 43.1 CPU-minutes, 71,116 accepted points | 15 CPU-minutes |
 | The recal run at tt | none | 28.8 CPU-minutes, 40,694 accepted points | |
-| Whole CI on 8 cores, empty HOME | 73.7 minutes, 430 CPU-minutes | @CI@ | 30 minutes, 150 CPU-minutes |
+| Whole CI on 8 cores, empty HOME | 73.7 minutes, 430 CPU-minutes | 99.9 minutes, 565 CPU-minutes | 30 minutes, 150 CPU-minutes |
 
 The CPU-minutes of runs on different days do not compare directly, since this machine's time per
 accepted point moves with its load, so the accepted points are given too. A clean-clone CI of
