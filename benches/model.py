@@ -396,7 +396,7 @@ def main():
     # Run the transistor loop from the same settled supply
     print(f"model: transistor loop at {corner}, time step {trim.STEP_NS} ns", flush=True)
     loop_started = cpu_seconds()
-    figures = trim.loop_figures(trim.loop(env, root), vdd)
+    figures = trim.loop_figures(trim.loop(env, root)[0], vdd)
     transistor_code = figures["lock_code"]
     print(f"model: transistors locked at code {transistor_code} "
           f"({cpu_seconds() - loop_started:.1f} CPU-s)", flush=True)

@@ -34,7 +34,32 @@ set xtrtol=3
 save v(vdda) v(lock) i(vdda) i(v.xloads.vm0) i(v.xloads.vm1) i(v.xloads.vm2) i(v.xloads.vm3)
 + i(v.xloads.vm4) i(v.xloads.vm5) i(v.xloads.vm6) i(v.xloads.vm7)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 2.5n 67u 0 2.5n uic
+let longest = 67u
+
+* Pause at the first lock, run through the drop into the second ramp, pause at the second lock
+* End 3.1 us after the second lock, once its readings are in, since the idle clock still costs
+* about 70 time points a period.
+stop when v(lock) > 0.9
+tran 2.5n $&longest 0 2.5n uic
+let now = time[length(time) - 1]
+if now < longest
+  delete all
+  stop when time > 40u
+  resume
+end
+let now = time[length(time) - 1]
+if now < longest
+  delete all
+  stop when v(lock) > 0.9
+  resume
+end
+let now = time[length(time) - 1]
+if now < longest
+  let ending = now + 3.1u
+  delete all
+  stop when time > $&ending
+  resume
+end
 rusage all
 
 * Lock time from each ramp's start (0 and 39 us)

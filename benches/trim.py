@@ -20,6 +20,15 @@ STROBE_ADVANCE_NS = 1.0
 CHANNELS = 8
 DECIDED_BITS = 6
 
+# Run on through one background check at the typical corner, or as TRIM_RECAL_CHECK says
+# The check shares the typical trim run's search, so no other bench repeats it. The SAR build
+# checks five bit periods after lock, and the check lasts four, so 16 us covers it.
+CHECK_AFTER_LOCK_US = 16.0
+CHECK_LOGIC = os.path.join("build", "rtl_recal5", "ab_logic.spice")
+CHECK_VECTORS = ["v(xdut.cal_en)", "i(vdda)", "i(vddd)"] + [f"i(v.xloads.vm{k})" for k in range(CHANNELS)]
+CHECK_FIGURES = ["recal_lock_code", "recal_code_change", "recal_disturbance_lsb", "recal_idd_locked_ua",
+                 "recal_check_charge_pc", "recal_idd_product_ua"]
+
 # Compare the replica's and the channels' diodes, which carry the draws of every device that sets
 # their currents. vbp itself is left out, because it still settles by about 0.06 mV over the
 # 2 us after lock as the step's and the integrator's copies of it go idle.
@@ -52,7 +61,19 @@ def environment():
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise MeasureError(f"missing {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
+    env = {name: os.environ[name] for name in names}
+    env["SIGNOFF_SEED"] = os.environ.get("SIGNOFF_SEED", "")
+    return env
+
+
+def runs_check(env):
+    # Check after lock in the typical corner's own run, not in its mismatch samples
+    forced = os.environ.get("TRIM_RECAL_CHECK", "")
+    if forced not in ("", "0", "1"):
+        raise MeasureError(f"TRIM_RECAL_CHECK is '{forced}', not 0 or 1")
+    if forced:
+        return forced == "1"
+    return env["SIGNOFF_CORNER"] == "tt" and not env["SIGNOFF_SEED"]
 
 
 def run(deck_text, name, folder):
@@ -76,9 +97,9 @@ def run(deck_text, name, folder):
     return text
 
 
-def logic_copy(folder, root):
+def logic_copy(folder, root, source=os.path.join("cells", "ab_logic.spice")):
     # Put the project root into the co-simulation library path
-    with open(os.path.join(root, "cells", "ab_logic.spice")) as handle:
+    with open(os.path.join(root, source)) as handle:
         text = handle.read().replace("$ROOT", root)
     path = os.path.join(folder, "ab_logic.spice")
     with open(path, "w") as handle:
@@ -105,15 +126,20 @@ def read_deck(path):
         raise MeasureError(f"cannot read {path}: {error}")
 
 
-def loop(env, root):
+def loop(env, root, check=False):
     # Run the search from a settled supply until lock and the settling after it
     folder = env["SIGNOFF_DIR"]
+    after_lock = CHECK_AFTER_LOCK_US if check else SETTLE_AFTER_LOCK_US + SENTINEL_WINDOW_US + 0.3
+    logic = logic_copy(folder, root, CHECK_LOGIC) if check else logic_copy(folder, root)
+    saved = LOOP_VECTORS + CHECK_VECTORS if check else LOOP_VECTORS
     tokens = {"header": env["SIGNOFF_HEADER"], "netlist": env["SIGNOFF_NETLIST"],
-              "logic": logic_copy(folder, root), "root": root, "vectors": " ".join(LOOP_VECTORS)}
+              "logic": logic, "root": root, "vectors": " ".join(saved)}
     values = {"vdd": env["SIGNOFF_VDD"], "en_rise": f"{EN_RISE_US}u", "step": f"{STEP_NS}n",
-              "after_lock": f"{SETTLE_AFTER_LOCK_US + SENTINEL_WINDOW_US + 0.3:.2f}u"}
-    run(fill_deck(read_deck(LOOP_DECK), tokens, values), "loop", folder)
-    return read_wrdata(os.path.join(folder, "loop.txt"), LOOP_VECTORS)
+              "after_lock": f"{after_lock:.2f}u", "recal_level": env["SIGNOFF_VDD"] if check else "0",
+              "check_recal": "1" if check else "0"}
+    log = run(fill_deck(read_deck(LOOP_DECK), tokens, values), "loop", folder)
+    wave = read_wrdata(os.path.join(folder, "loop.txt"), LOOP_VECTORS)
+    return wave, read_figures(log, CHECK_FIGURES) if check else None
 
 
 def loop_figures(wave, vdd):
@@ -242,8 +268,11 @@ def main():
     env = environment()
     vdd = float(env["SIGNOFF_VDD"])
 
-    print(f"trim: search loop at {env['SIGNOFF_CORNER']}, time step {STEP_NS} ns", flush=True)
-    figures = loop_figures(loop(env, root), vdd)
+    check = runs_check(env)
+    print(f"trim: search loop at {env['SIGNOFF_CORNER']}, time step {STEP_NS} ns"
+          + (", recal high through one background check" if check else ""), flush=True)
+    wave, check_figures = loop(env, root, check)
+    figures = loop_figures(wave, vdd)
     code = figures["lock_code"]
     print(f"trim: locked at code {code}, measuring the held code on the same chip", flush=True)
     locked = held(env, root, code, True, figures["vref_v"])
@@ -270,6 +299,14 @@ def main():
     for value in ugf:
         print(f"ugf_khz = {value:.6g}")
     print(f"ugf_spread_pct = {100 * (max(ugf) - min(ugf)) / (sum(ugf) / len(ugf)):.4g}")
+
+    # Report the background check, read before the held decks ran
+    if check:
+        if check_figures["recal_lock_code"][0] != code:
+            raise MeasureError(f"the check read code {check_figures['recal_lock_code'][0]:g} at lock, "
+                               f"the search {code}")
+        for name in CHECK_FIGURES[1:]:
+            print(f"{name} = {check_figures[name][0]:.6g}")
 
     # Report the common-mode sweep at the held code
     levels, pairs, span = locked["common_mode"]

@@ -215,7 +215,8 @@ recal rows of the results table hold each output's 1 us mean within 0.05 LSB of 
 before the check. A code step switches the six bits on one clock edge, and the code_step rows
 hold every output within 0.25 LSB of the span between its old and new current, settling within
 0.05 LSB in 2 us. The check's charge adds to the locked supply current at the product's
-interval, and the recal bench prints the sum, I_locked + Q_check / (1,024 x 1.6 us).
+interval, and the typical trim run, which raises recal and runs on through one check after lock,
+prints the sum, I_locked + Q_check / (1,024 x 1.6 us).
 
 While locked with recal high, a loss of ref_ok aborts a check at once and holds the code and
 lock. The SAR resets and searches again only when en falls or ref_ok has stayed low for two bit
@@ -236,8 +237,9 @@ check every five bit periods instead of 1,024, one more than a check lasts.
 
    * - Run
      - Result
-   * - Background check at ss_cold and ff_hot, recal bench (make recal-corners at commit 0c3c04f,
-       schematic, array extracted)
+   * - Background check at ss_cold and ff_hot, the recal bench of that commit (make recal-corners
+       at commit 0c3c04f, schematic, array extracted). The target now runs the trim bench with
+       its check
      - The checks keep codes 25 and 24. The worst output's 1 us mean moves by 0.031 LSB at
        ss_cold and 0.004 LSB at ff_hot. The locked current is 22.3 and 31.2 uA and one check
        draws 538 and 1,075 pC, so the product's interval adds 0.33 and 0.66 uA

@@ -1032,3 +1032,29 @@ Phase 1 dropped at tt and 85 C
    85 C, so the trim loop at 2.5 ns there has not been run. A copy stage that holds its state
    without an idle NAND latch, or a window deck that counts its phase 1 pulses, would catch or
    remove it.
+
+Run time
+--------
+
+CI ran past the landing's cut-off
+   The clean-clone CI at commit 177919e took 99.9 minutes and 565 CPU-minutes on this machine,
+   and the landing's CI of commit 3a6482c, the same design, stopped at its 120-minute cut-off
+   after 6,433 s in the spec stage, before the faults stage ended. The spec stage runs its jobs
+   in the order of the rows, so the fourteen trim runs take the first two waves, the startup runs
+   start with the second, and the project's own rows come last. Two jobs stood outside that
+   packing. The planted latch fault was aimed at function_tt, so the faults stage ran a whole
+   typical trim loop on its own after the spec stage, about 15 minutes with the machine otherwise
+   idle. The recal bench searched again for its check, and as one of the project's own rows it
+   started in the last wave. The latch fault now swaps the preamplifier's inputs inside the latch,
+   and the latch bench, which CI now runs at the three corners for the rows latch_sense and
+   latch_errors, catches it in about 1.5 CPU-minutes a corner (signoff sim on a patched copy, tt,
+   schematic: dec_high_when_vout_above = 0). The typical trim run now raises recal and runs on
+   through one check after its lock, as finding 51 planned, and reads every trim figure before the
+   check starts. At tt it locked at code 28 with gm +3.0704% as before, and read a disturbance of
+   0.0124 LSB and 25.6 uA with the check's charge, as the recal bench did (signoff sim, tt,
+   schematic, 53,253 time points and 1,613 s for the loop with two other runs beside it). The
+   startup bench now ends 3.1 us after its second lock instead of at 67 us.
+
+   A 5 ns cap on the time step, tried on the typical trim run beside the 2.5 ns run, covered its
+   first 8.75 us of circuit time only about 15% faster per microsecond and was stopped there. It
+   is not used, since the delay line's copy latch already drops a phase at 2.5 ns at 85 C.

@@ -324,8 +324,9 @@ follow the same columns.
      - Both circuit faults reran the model bench with its transistor loop at three corners,
        1,164 s of a CI run
      - Serious (cost)
-     - The swapped latch is aimed at function_tt, and a DAC bit of fifteen units at dac_sweep
-       with the project's dac_dnl row
+     - The swapped latch preamplifier is aimed at the latch bench's row latch_sense, and a DAC
+       bit of fifteen units at dac_sweep with the project's dac_dnl row. The latch was first
+       aimed at function_tt, whose typical trim run alone cost the faults stage about 15 minutes
      - The faults stage of CI
      - exists
    * - 43
@@ -385,16 +386,15 @@ follow the same columns.
    * - 50
      - A recal bench with a short interval reads the checks' current at its own duty
      - Serious (bench)
-     - The recal bench measures the locked current and one check's charge and prints
+     - The typical trim run measures the locked current and one check's charge and prints
        I_locked + Q_check / (1,024 x 1.6 us), the project's row recal_supply_current
-     - The recal bench at tt in CI
+     - The trim bench's check at tt in CI
      - exists
    * - 51
      - The CPU budget does not close once a recal run is counted
      - Serious (cost)
-     - The recal bench runs one whole loop at tt in CI, and the other corners and the tracking
-       run are recorded outside CI. It still runs its own search rather than continuing the
-       typical trim run
+     - The typical trim run raises recal and runs on through one check after lock, so no bench
+       repeats its search. The other corners and the tracking run are recorded outside CI
      - CI's CPU time, in the README and the pending list
      - exists; the target stays pending
    * - 52

@@ -16,7 +16,7 @@ $(RTL_BUILD)/ab_sar_cosim.so: $(RTL_SOURCES) rtl/build.mk
 	mv $(RTL_BUILD)/.so $@
 	@echo "rtl: built $@"
 
-# Build the SAR with a check every five bit periods for the recal benches, one more than a check
+# Build the SAR with a check every five bit periods for the trim bench's check and the tracking run, one more than a check
 RECAL_INTERVALS := 5
 RECAL_LOGIC := $(foreach interval,$(RECAL_INTERVALS),build/rtl_recal$(interval)/ab_logic.spice)
 rtl: $(RECAL_LOGIC)

@@ -107,9 +107,9 @@ Six faults are planted in `tests/faults/`, each a patch that signoff applies to 
 belong to this configuration: the reference without its cascodes, aimed at supply_shift; the
 lock flop left out of the SAR's reset, aimed at the reset test; bit 4 of the trim DAC built with
 fifteen units instead of sixteen, aimed at the DAC's own sweep and the project's row dac_dnl
-(every step within half an LSB); the decision latch's inputs swapped at the top level, aimed at
-the typical trim run's row function_tt; and the background check's steps reversed, so that the
-code walks away from the balance, aimed at the logic bench. The sixth, the drawn array's left
+(every step within half an LSB); the decision latch's preamplifier taking vg and vout on swapped
+sides, aimed at the latch bench's row latch_sense; and the background check's steps reversed, so
+that the code walks away from the balance, aimed at the logic bench. The sixth, the drawn array's left
 dummy gate landing on idac, belongs to the array's configuration and its LVS. In the CI run at
 commit 177919e four of the five were caught and the array's by its own configuration. The lock
 fault was missed there, because the reset test stopped on the wrong values that follow from
@@ -188,8 +188,8 @@ half the step gave the same decisions, code and gm (make half-step, on an earlie
 
 The specification aims CI at 30 minutes on 8 cores, and a 2-core machine cuts CI off at 120
 minutes, so its whole CPU time should stay under about 150 CPU-minutes. The background
-recalibration adds one whole loop at tt, the recal bench, which runs its own search and then one
-check, about 30 us of circuit time. The code_step and replica_offset decks and the logic bench's
+recalibration's check runs on from the typical trim run, which raises recal and goes on through
+one check after its lock, about 16 us more of circuit time. The code_step and replica_offset decks and the logic bench's
 new cases add a few minutes. The extra devices of the offset block, the parking level and the
 DAC's summing node run in every loop.
 
@@ -206,11 +206,10 @@ commit 9659c04, the last before the mode, took 132.5 minutes and 600 CPU-minutes
 other workers' simulations shared the machine. The whole CPU time stays far over the 150
 CPU-minute aim, and the run-time figures stand in the pending list. The lever left is the cost
 of each time point: the clock generator's delay line and the co-simulated logic are evaluated at
-every step, searching or not. The recal run could also continue the typical trim run instead of
-searching again, as the plan asks, which is not done yet.
+every step, searching or not.
 
 The guards on the loop benches (`minutes` in signoff/arkose_bias.toml) are 120 minutes for the
-startup, model and other whole-loop recorded runs, 150 for recal_tracking and 90 for trim, recal and random_start. A guard
+startup, model and other whole-loop recorded runs, 150 for recal_tracking and 90 for trim and random_start. A guard
 only stops a hung run; the run times themselves stand in the pending list.
 
 ## Files
