@@ -228,7 +228,7 @@ def common_mode_sweep(folder, log):
     return levels, pairs, common_mode_range(levels, pairs, low, high, COMMON_MODE_V)
 
 
-def held(env, root, code, locked, vref):
+def held(env, root, code, locked, vref, sweep=False):
     # Measure gm, C, the sentinel nodes and every channel's unity-gain frequency at a held code
     folder = env["SIGNOFF_DIR"]
     width, length = capacitor_size(root)
@@ -237,7 +237,7 @@ def held(env, root, code, locked, vref):
               "cap_w": width, "cap_l": length}
     values = {"vdd": env["SIGNOFF_VDD"], "supply": env["SIGNOFF_VDD"], "vref": f"{vref:.4f}",
               "cm": f"{COMMON_MODE_V}",
-              "sweep_common_mode": "1" if locked else "0"}
+              "sweep_common_mode": "1" if sweep else "0"}
 
     # Start the appended common-mode table afresh
     table = os.path.join(folder, "common_mode.txt")
@@ -250,7 +250,7 @@ def held(env, root, code, locked, vref):
     figures["cap_off_pct"] = swap_and_capacitance(figures["gm_swap_pct"][0], figures["cap_f"][0],
                                                   figures["cap_device_f"][0], SWAP_LIMIT_PCT,
                                                   CAP_LIMIT_PCT)
-    if locked:
+    if sweep:
         figures["common_mode"] = common_mode_sweep(folder, log)
     return figures
 
@@ -274,8 +274,11 @@ def main():
     wave, check_figures = loop(env, root, check)
     figures = loop_figures(wave, vdd)
     code = figures["lock_code"]
+    # Sweep the channels' common mode at the corners alone, since no row reads it
+    # It costs about two CPU-minutes a run, and the mismatch samples are ten runs.
+    sweep = not env["SIGNOFF_SEED"]
     print(f"trim: locked at code {code}, measuring the held code on the same chip", flush=True)
-    locked = held(env, root, code, True, figures["vref_v"])
+    locked = held(env, root, code, True, figures["vref_v"], sweep)
     check_sentinels(figures["sentinels"], locked["sentinels"], "the locked code")
     print("trim: measuring code 32 with the half unit off", flush=True)
     middle = held(env, root, 32, False, figures["vref_v"])
@@ -309,6 +312,9 @@ def main():
             print(f"{name} = {check_figures[name][0]:.6g}")
 
     # Report the common-mode sweep at the held code
+    if not sweep:
+        print("trim: the common-mode sweep is left out in mismatch samples")
+        return 0
     levels, pairs, span = locked["common_mode"]
     for level, pair in zip(levels, pairs):
         reading = "no crossing" if pair is None else f"{pair[0]:.1f} to {pair[1]:.1f} kHz"

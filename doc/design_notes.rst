@@ -1057,4 +1057,9 @@ CI ran past the landing's cut-off
 
    A 5 ns cap on the time step, tried on the typical trim run beside the 2.5 ns run, covered its
    first 8.75 us of circuit time only about 15% faster per microsecond and was stopped there. It
-   is not used, since the delay line's copy latch already drops a phase at 2.5 ns at 85 C.
+   is not used, since the delay line's copy latch already drops a phase at 2.5 ns at 85 C. The
+   startup bench at a 5 ns cap, whose rows do not read the search's decisions, had used 38
+   CPU-minutes at each corner, three runs side by side, without finishing, where the whole run
+   at 2.5 ns took 39.5 at tt. It was stopped and is not used. The held deck's common-mode sweep,
+   about 2 CPU-minutes of each trim run at tt, now runs at the corners alone, since no row reads
+   it and the ten mismatch samples were ten of the fourteen sweeps.
