@@ -274,7 +274,8 @@ def main():
     wave, check_figures = loop(env, root, check)
     figures = loop_figures(wave, vdd)
     code = figures["lock_code"]
-    # Sweep the channels' common mode at the corners alone, since no row reads it
+
+    # Sweep the channels' common mode in the corner runs alone, since no row reads it
     # It costs about two CPU-minutes a run, and the mismatch samples are ten runs.
     sweep = not env["SIGNOFF_SEED"]
     print(f"trim: locked at code {code}, measuring the held code on the same chip", flush=True)

@@ -132,7 +132,7 @@ changes, as their first line says, and stand in the pending list until they are 
 | Typical trim loop at half the time step (1.25 ns) | `make half-step`, commit c8efd16 with local changes | the same six decisions, code 28 and gm +3.08% as at 2.5 ns, on that earlier design |
 | en pulsed low for 2 us during a search and after lock, tt, and a 60 us supply ramp at ff_hot | `make recorded-runs`, commit 21349dd with local changes | lock 15.2 us after each return of en, code 28 both times; on the 60 us ramp ref_ok at 1.28 V and lock 53.0 us after the ramp's start, code 24 |
 | Start from seeded random SAR states (seeds 1 and 2), tt | `make random-start`, commit e6171d3 with local changes | both clear at the first clock edge and lock on codes 29 and 28 against trim's 28 |
-| Background check at ss_cold and ff_hot, recal bench | `make recal-corners`, commit 0c3c04f | codes 25 and 24 kept, worst output move 0.031 LSB (ss_cold) and 0.004 LSB (ff_hot), locked current plus one check's charge at 1,024 bit periods 22.6 and 31.9 uA |
+| Background check at ss_cold and ff_hot, the recal bench of that commit (the target now runs the trim bench with its check) | `make recal-corners`, commit 0c3c04f | codes 25 and 24 kept, worst output move 0.031 LSB (ss_cold) and 0.004 LSB (ff_hot), locked current plus one check's charge at 1,024 bit periods 22.6 and 31.9 uA |
 | Tracking at tt after the clock steps from 10.0 to 10.3 MHz 2 us after lock, with a 0.5 us dip of vdda to 1.0 V in the fourth check, checks five bit periods apart | `make recal-tracking`, commit 4d8fc9d | lock at code 28, the next two checks step to 29 and 30, the third holds 30, and the dip aborts the fourth with code 30 and lock held |
 | The model's background checks over a temperature ramp from -20 to 85 C in 100 ms, blocks characterised at -20, 27 and 85 C at tt | `make model-tracking`, commit e9ce598 | 61 checks, 17 changes of one code against a balance travel of 17.45 LSB, no dither, worst tracking error 1.02 LSB, gm +1.27 to +3.68% from f x C |
 
@@ -209,7 +209,7 @@ of each time point: the clock generator's delay line and the co-simulated logic 
 every step, searching or not.
 
 The guards on the loop benches (`minutes` in signoff/arkose_bias.toml) are 120 minutes for the
-startup, model and other whole-loop recorded runs, 150 for recal_tracking and 90 for trim and random_start. A guard
+startup, model and other whole-loop recorded runs, 150 for recal_tracking, 120 for trim, whose typical run goes on through the background check, and 90 for random_start. A guard
 only stops a hung run; the run times themselves stand in the pending list.
 
 ## Files
