@@ -1055,6 +1055,23 @@ CI ran past the landing's cut-off
    schematic, 53,253 time points and 1,613 s for the loop with two other runs beside it). The
    startup bench now ends 3.1 us after its second lock instead of at 67 us.
 
+   A clean-clone CI of commit cf3859e with these changes was stopped after 48 minutes. The first
+   wave of eight trim runs ended about 24 minutes in, and seven slots went to the last five
+   mismatch samples and two startup runs. The typical run with its check
+   was still in its loop at 45.6 CPU-minutes, so the third startup run could start only when a
+   sample ended, about 48 minutes in, and would have ended the spec stage near 100 minutes.
+
+   A clean-clone CI of commit 9d1fd7e then ran signoff with one job more than the cores, so that
+   the three startup runs started together in the second wave. It passed all 29 spec rows, but
+   nine runs side by side cost far more a time point than eight. The first wave took about 30
+   minutes instead of 24, the typical trim run with its check took 53.1 CPU-minutes for 40,694
+   accepted points (78 ms a point, against 37 ms alone and 51 ms among eight), each startup run
+   took about 69 CPU-minutes and 70 minutes of wall time against 43 among eight, and the spec
+   stage took 6,538 s. The machine is bound by memory traffic and not by its cores, so CI runs
+   signoff with its default number of jobs again. With eight jobs the spec stage is expected to
+   end near 100 minutes, as the run of commit cf3859e was heading, which stays over the aim and
+   near the landing's cut-off. The trim bench's guard is 120 minutes.
+
    A 5 ns cap on the time step, tried on the typical trim run beside the 2.5 ns run, covered its
    first 8.75 us of circuit time only about 15% faster per microsecond and was stopped there. It
    is not used, since the delay line's copy latch already drops a phase at 2.5 ns at 85 C. The

@@ -110,11 +110,9 @@ fifteen units instead of sixteen, aimed at the DAC's own sweep and the project's
 (every step within half an LSB); the decision latch's preamplifier taking vg and vout on swapped
 sides, aimed at the latch bench's row latch_sense; and the background check's steps reversed, so
 that the code walks away from the balance, aimed at the logic bench. The sixth, the drawn array's left
-dummy gate landing on idac, belongs to the array's configuration and its LVS. In the CI run at
-commit 177919e four of the five were caught and the array's by its own configuration. The lock
-fault was missed there, because the reset test stopped on the wrong values that follow from
-lock's unknown state and so printed no figure. The test now lets the unknown output fail its row,
-and a patched copy prints unknown_outputs = 1 and ends normally, but no whole CI has run since.
+dummy gate landing on idac, belongs to the array's configuration and its LVS. In the clean-clone CI run at
+commit 9d1fd7e all five were caught and the array's by its own configuration, and both
+configurations ended in SIGNOFF PASS.
 
 Runs kept outside CI are make targets that write their record, with the commit that made it,
 under `benches/records/`. The targets refuse a tree with local changes. Records older than the
@@ -193,12 +191,12 @@ one check after its lock, about 16 us more of circuit time. The code_step and re
 new cases add a few minutes. The extra devices of the offset block, the parking level and the
 DAC's summing node run in every loop.
 
-| Run | Before the mode, CI at commit 63849c8 | With the mode, CI at commit 177919e | Target |
-|---|---|---|---|
-| One trim run at tt, loop transient | 16.1 CPU-minutes, 24,590 accepted points | 20.9 CPU-minutes, 24,520 accepted points | 6 CPU-minutes |
-| One startup run at tt | 40.6 CPU-minutes, 71,030 accepted points | 43.1 CPU-minutes, 71,116 accepted points | 15 CPU-minutes |
-| The recal run at tt | none | 28.8 CPU-minutes, 40,694 accepted points | |
-| Whole CI on 8 cores, empty HOME | 73.7 minutes, 430 CPU-minutes | 99.9 minutes, 565 CPU-minutes | 30 minutes, 150 CPU-minutes |
+| Run | Before the mode, CI at commit 63849c8 | With the mode, CI at commit 177919e | Check in the trim run, CI at commit 9d1fd7e, nine jobs | Target |
+|---|---|---|---|---|
+| One trim run at tt, loop transient | 16.1 CPU-minutes, 24,590 accepted points | 20.9 CPU-minutes, 24,520 accepted points | 53.1 CPU-minutes with the check, 40,694 accepted points | 6 CPU-minutes |
+| One startup run at tt | 40.6 CPU-minutes, 71,030 accepted points | 43.1 CPU-minutes, 71,116 accepted points | 69.1 CPU-minutes, 68,365 accepted points | 15 CPU-minutes |
+| The recal run at tt | none | 28.8 CPU-minutes, 40,694 accepted points | in the trim run | |
+| Whole CI on 8 cores, empty HOME | 73.7 minutes, 430 CPU-minutes | 99.9 minutes, 565 CPU-minutes | 115.9 minutes, 765 CPU-minutes | 30 minutes, 150 CPU-minutes |
 
 The CPU-minutes of runs on different days do not compare directly, since this machine's time per
 accepted point moves with its load, so the accepted points are given too. A clean-clone CI of
@@ -206,7 +204,11 @@ commit 9659c04, the last before the mode, took 132.5 minutes and 600 CPU-minutes
 other workers' simulations shared the machine. The whole CPU time stays far over the 150
 CPU-minute aim, and the run-time figures stand in the pending list. The lever left is the cost
 of each time point: the clock generator's delay line and the co-simulated logic are evaluated at
-every step, searching or not.
+every step, searching or not. The landing's CI of commit 3a6482c stopped at its 120-minute
+cut-off after 6,433 s of spec rows. The spec stage starts its jobs in the order of the rows, so
+the three startup runs wait behind the trim runs, and eight or nine runs side by side are bound
+by memory traffic: a time point of the trim loop costs about 37 ms alone, 51 ms among eight and
+75 ms among nine. The design notes' section on run time gives the changes and their figures.
 
 The guards on the loop benches (`minutes` in signoff/arkose_bias.toml) are 120 minutes for the
 startup, model and other whole-loop recorded runs, 150 for recal_tracking, 120 for trim, whose typical run goes on through the background check, and 90 for random_start. A guard
