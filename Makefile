@@ -58,7 +58,7 @@ clean:
 # Recorded runs outside CI, each written with the commit that made it
 RECORDS := benches/records
 CROSSINGS := benches/crossings.toml
-CROSSING_CORNERS := ss_cold,ss_cold_2v0,ff_hot_1v6,ff_hot,tt_passives_high,tt_passives_low,ff_hot_passives_high
+CROSSING_CORNERS := ss_cold,ss_cold_2v0,ss_cold_passives_low,ff_hot_1v6,ff_hot,tt_passives_high,tt_passives_low,ff_hot_passives_high
 CROSSING_JOBS ?= 4
 BLOCK_BENCHES := ref_startup dac_sweep array_headroom integrator_loop cal_enable replica_held ripple_ac headroom_trip replica_offset
 RECORD_HEADER = echo "Recorded by make $@ at commit $$(git rev-parse --short HEAD)"

@@ -405,8 +405,46 @@ Integrator reset state had little phase margin
    and 1.6 V (integrator_loop bench at commit dae8164, schematic). The resistor made a pole and
    a zero 14 times apart, and crossover fell between them. Phase 2 now takes plate A to vref
    while rst is high, and the resistor grew to 100 kOhm, as the note on the reset of the
-   integrator below explains. The bench prints every state under pm_deg, and the worst is now
-   69.7 degrees at tt, 71.6 at ss_cold and 65.3 at ff_hot.
+   integrator below explains. The bench then printed every state under pm_deg, with the worst
+   at 69.7 degrees at tt, 71.6 at ss_cold and 65.3 at ff_hot, but it read Cint's branch alone,
+   as the next note says.
+
+Stability bench missed the latch's path
+   The integrator_loop bench forced the flip switches off, tied plate X to vg and broke the loop
+   at plate Y, so it read the return ratio of Cint's branch alone. It left out two parts of the
+   real loop. The latch preamplifier takes vout and vg on one tail, so its pair couples vout
+   onto vg much like a capacitor of half its gate capacitance beside Cint, and the flip
+   switches' resistance sits in series with Cint. The bench read about 7.5 degrees high.
+
+   The bench now breaks the loop at a zero-volt probe on the OTA's output inside the cell, with
+   the second stage and the Miller capacitor on one side and everything else on vout on the
+   other. It runs eight states, phase 2 closed and open, reset open and held, and Cint straight
+   and crossed. With the 16 fF Miller capacitor it read 62.2 degrees at tt, 63.9 at ss_cold and
+   57.7 at ff_hot, each in reset, and 56.6 at ff_hot_1v6 and 56.0 at ss_cold_passives_low
+   (integrator_loop bench, schematic).
+
+   The Miller capacitor grew from 16 to 20 fF (3.2 um square). It lowers the OTA's unity-gain
+   frequency and raises its second pole, so the loop's crossover fell only from 35.4 to
+   33.7 MHz at tt while the margin grew by about 7 degrees. The bench now reads 69.1 degrees at
+   tt, 70.3 at ss_cold and 64.0 at ff_hot, and 62.6 to 74.4 degrees at the six crossings that
+   make crossings runs, the least at ss_cold_passives_low (integrator_loop bench, schematic).
+   The virtual-ground lag grew from 0.24% to 0.29% at tt and is 0.27% at ss_cold (vg_lag deck
+   of the budget configuration). The trim bench still locks at codes 28, 25 and 24 at tt,
+   ss_cold and ff_hot, with gm +3.07%, +3.93% and +1.93% from f x C as before, and the typical
+   run's background check moves the outputs by 0.018 LSB against 0.012 before (trim bench,
+   schematic with the extracted array).
+
+   Three other changes were tried in the same bench and not kept. An 18 fF capacitor left
+   59.0 degrees at ss_cold_passives_low. A 180 kOhm zero resistor with 20 fF gained under a
+   degree at the worst crossing and lost 3 at ss_cold. A 300 fF capacitor from the
+   preamplifier's tail to ground lost 3 degrees everywhere, since it hangs the pair's gate
+   capacitance on vout instead.
+
+   A scratch deck that wires the calibration core by the top level's instance lines, with the
+   real reference, the DAC at code 32, the array and the replica's gates at 0.40 V, reads
+   63.7 degrees at ff_hot and 61.7 at ss_cold_passives_low with the 20 fF capacitor. Its
+   crossover at ff_hot is 41 MHz against the bench's 30 MHz, because the reference there gives
+   more than the bench's 2 uA. The deck is not kept.
 
 Replica output floated after lock
    After lock the integrator is off and the replica's output still carries gm times the step
@@ -463,8 +501,9 @@ Virtual-ground lag
    by f C / (2 pi fu Cint). With the first stage at 10 uA (gm1 of 78 uS at tt) the vg_lag deck
    of the budget configuration read 0.86% at tt and 1.20% at ss_cold (schematic, integrator of
    commit 743f42d). The first stage now runs 40 uA into a W = 120 um pair (about 300 uS), the
-   OTA's unity-gain frequency is about 1 GHz, and the same deck reads 0.23%
-   at tt and ss_cold. Cint stays 0.4 pF, so a 1% gm error still gives about 14 mV at the latch.
+   OTA's unity-gain frequency was about 1 GHz, and the same deck read 0.23%
+   at tt and ss_cold. The Miller capacitor has since grown to 20 fF for the loop's phase margin,
+   and the deck reads 0.29% at tt and 0.27% at ss_cold. Cint stays 0.4 pF, so a 1% gm error still gives about 14 mV at the latch.
    A larger Cint would have needed less bandwidth, but 0.55 pF already leaves under 9 mV per 1%
    at -20 C.
 
@@ -495,12 +534,11 @@ Reset of the integrator
    lvt diodes across the resistor take over beyond a few hundred mV, and a vg that started at
    1.66 V came back within 200 ns of the first reset. Near balance they are off.
 
-   The integrator_loop bench now prints every state under pm_deg: phase 2 closed onto vg,
-   phase 2 open (hold, which phase 1 is too, seen from vg), and reset with phase 2 closed onto
-   vref and open. The worst is 69.7 degrees at tt, 71.6 at ss_cold and 65.3 at ff_hot, and
-   72.6, 64.3, 74.1 and 63.6 degrees at the crossings ss_cold_2v0, ff_hot_1v6,
-   tt_passives_high and tt_passives_low (schematic). The latch is now the bench's load in place
-   of a 10 fF capacitor.
+   The integrator_loop bench prints every state under pm_deg: phase 2 closed onto vg, phase 2
+   open (hold, which phase 1 is too, seen from vg), and reset with phase 2 closed onto vref and
+   open, each with Cint straight and crossed. The latch is the bench's load in place of a 10 fF
+   capacitor, and the loop is broken at the OTA's output, as "Stability bench missed the
+   latch's path" says with its figures.
 
 Latch on the running integrator
    The latch bench drives the latch from the integrator with its OTA running. Each decision

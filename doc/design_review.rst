@@ -371,9 +371,9 @@ follow the same columns.
    * - 48
      - A 0.3% virtual-ground lag needs about 1.6 GHz, which cannot keep 60 degrees in reset
      - Serious
-     - Phase 2 off vg in reset, a lag target of 0.6%, reached at 0.23% with the OTA near 1 GHz
+     - Phase 2 off vg in reset, a lag target of 0.6%, reached at 0.29% with the OTA near 0.8 GHz
        and 16 pF from vg to vref
-     - integrator_stability in all four states; the vg_lag deck
+     - integrator_stability in all eight states; the vg_lag deck
      - exists
    * - 49
      - With the latch on vg, the preamplifier's turn-on charge and the StrongARM's kickback
@@ -424,4 +424,11 @@ follow the same columns.
      - Moderate (cost)
      - The settling bench sets the wait at two bit periods, and each loop ends 2 us after lock
      - make settling; CI's CPU time
+     - exists
+   * - 56
+     - The stability bench broke the loop in Cint's branch, missing the latch's coupling. Reset
+       at ff_hot kept 57.9 degrees
+     - Moderate (bench)
+     - Break at the OTA's output in eight states, and a 20 fF Miller capacitor
+     - integrator_stability
      - exists
