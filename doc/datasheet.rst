@@ -108,6 +108,9 @@ The figures below are given at three corners of the signoff configuration.
      - 85 C
      - low
 
+At the skewed sf corner and -20 C, ref_ok rises only above 1.6 V, so at 1.6 V the generator does
+not start.
+
 Operation
 ---------
 
@@ -619,6 +622,13 @@ Unmet and open items
        asks for half. The SAR could then begin its settling wait while the core current is still
        rising. The startup bench's six ramps at the three corners lock within 1 code of the
        trim bench's codes
+   * - Ripple with the channels on vdda
+     - With the channels' tail-bias diodes on vdda itself, the pins follow the ripple and the
+       output current misses the 1%/V stretch limit
+   * - Start-up at sf, -20 C, 1.6 V
+     - With slow NMOS and fast PMOS at -20 C, the reference's supply detector has not tripped at
+       1.6 V, so ref_ok stays low and the SAR never starts, on every ramp and after brown-outs.
+       The three corners and their crossings start
    * - Simulation cost
      - A trim run and a startup run at tt, and CI as a whole, take longer than the plan's 6 and
        15 CPU-minutes and the specification's 30 minutes and about 150 CPU-minutes, as the README

@@ -432,3 +432,10 @@ follow the same columns.
      - Break at the OTA's output in eight states, and a 20 fF Miller capacitor
      - integrator_stability
      - exists
+   * - 57
+     - Documents named no supply for the channels behind the ripple figures and claimed start-up
+       at 1.6 V, which fails at sf and -20 C
+     - Minor
+     - The ripple row names the channels' quiet supply, and the datasheet lists both
+     - documents only
+     - done

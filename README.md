@@ -7,9 +7,10 @@ comparator, so that a replica of the channel input pair has a transconductance o
 10 MHz clock times an on-chip 1.2 pF switched capacitor, 12 uS. Each channel's unity-gain
 frequency into its 5 pF load then stays near 380 kHz across process, supply and temperature.
 
-The IP runs from 1.6 to 2.0 V over -20 to 85 C. Every analog block is a hand-written transistor
-netlist of the kit's devices, and the SAR is synthesisable SystemVerilog that runs inside
-ngspice through d_cosim and Verilator.
+The IP runs from 1.6 to 2.0 V over -20 to 85 C, except at 1.6 V at the skewed sf corner and
+-20 C, where it does not start, as the datasheet's operating conditions say. Every analog block
+is a hand-written transistor netlist of the kit's devices, and the SAR is synthesisable
+SystemVerilog that runs inside ngspice through d_cosim and Verilator.
 
 ```
  en ───►┌──────────────┐ vbp ┌─────────────┐ idac ┌─────────────────┐
