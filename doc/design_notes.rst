@@ -437,8 +437,8 @@ Stability bench missed the latch's path
    Three other changes were tried in the same bench and not kept. An 18 fF capacitor left
    59.0 degrees at ss_cold_passives_low. A 180 kOhm zero resistor with 20 fF gained under a
    degree at the worst crossing and lost 3 at ss_cold. A 300 fF capacitor from the
-   preamplifier's tail to ground lost 3 degrees everywhere, since it hangs the pair's gate
-   capacitance on vout instead.
+   preamplifier's tail to ground, tried with 16 fF, lost 2 to 3.5 degrees at each corner, since
+   it hangs the pair's gate capacitance on vout instead.
 
    A scratch deck that wires the calibration core by the top level's instance lines, with the
    real reference, the DAC at code 32, the array and the replica's gates at 0.40 V, reads

@@ -52,8 +52,8 @@ def worst(values, spec):
         raise PlotDataError("no values to pick from")
     low, high = spec.get("min"), spec.get("max")
     if low is not None and high is not None:
-        centre, half = (low + high) / 2, (high - low) / 2
-        return max(values, key=lambda value: abs(value - centre) / half)
+        centre = (low + high) / 2
+        return max(values, key=lambda value: abs(value - centre))
     if high is not None:
         return max(values)
     if low is not None:
@@ -85,6 +85,8 @@ def limit_text(spec):
     # Write a row's bar in words
     unit = spec.get("unit", "")
     low, high = spec.get("min"), spec.get("max")
+    if low is not None and low == high:
+        return bound(low, unit)
     if low is not None and high is not None and low == -high:
         return "within " + bound(high, unit)
     if low is not None and high is not None:

@@ -93,6 +93,18 @@ def test_worst_of_a_band_in_both_orders(order):
     assert results_tables.worst(list(order), {"min": -8, "max": 8}) == -5.5
 
 
+@pytest.mark.parametrize("order", [(1, 0), (0, 1)])
+def test_worst_of_an_exact_bar_in_both_orders(order):
+    # Pick the value off a bar whose bounds are equal
+    assert results_tables.worst(list(order), {"min": 1, "max": 1}) == 0
+
+
+def test_exact_bar_in_words():
+    # Write equal bounds as the one value, and a band as its ends
+    assert results_tables.limit_text({"min": 1, "max": 1}) == "1"
+    assert results_tables.limit_text({"min": 0.65, "max": 0.85, "unit": "LSB"}) == "0.65 to 0.85 LSB"
+
+
 def test_row_never_run(tmp_path):
     # Mark a row without values as not run
     table = build(tmp_path, "gain,tt,3.07,%,schematic\n")
