@@ -214,7 +214,8 @@ by memory traffic: a time point of the trim loop costs about 37 ms alone, 51 ms 
 75 ms among nine. In the clean-clone CI of commit c3aa849 the same point cost about 21 ms
 among eight, and the whole run took 38.2 minutes, so the machine's speed on the day moves these
 figures by more than a factor of two. The whole CPU time of that run was not measured, only the
-ngspice time of the loop runs that print it. The design notes' section on run time gives the
+ngspice time of the loop runs that print it. The next clean-clone CI, of commit ab2b07b, took
+42.4 minutes and 271 CPU-minutes of user and system time. The design notes' section on run time gives the
 changes and their figures.
 
 The guards on the loop benches (`minutes` in signoff/arkose_bias.toml) are 120 minutes for the
