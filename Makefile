@@ -3,14 +3,19 @@
 CONFIG := signoff/arkose_bias.toml
 CORNER ?= tt
 PYTHON ?= python3
+PROBED := benches/lib/ab_integrator_probed.spice
 BENCHES := startup trim supply match ripple ref_startup integrator_loop ref_supply dac_sweep array_headroom cal_enable en_pulse ramp_slow replica_held ripple_ac headroom_trip replica_offset code_step
 
 .PHONY: all test signoff $(addprefix bench-,$(BENCHES)) clockgen latch clockgen-corners clean
 
-all: rtl layout
+all: rtl layout $(PROBED)
 
 include rtl/build.mk
 include layout/build.mk
+
+# Type out the integrator with its loop probe for the stability bench
+$(PROBED): cells/ab_integrator.spice benches/lib/integrator_probe.py
+	$(PYTHON) benches/lib/integrator_probe.py
 
 # Set up the test runner in its own environment under build/
 VENV := build/venv
@@ -23,7 +28,7 @@ test: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
 
 # Run one bench at one corner, for example make bench-trim CORNER=ss_cold
-$(addprefix bench-,$(BENCHES)): bench-%: rtl layout
+$(addprefix bench-,$(BENCHES)): bench-%: rtl layout $(PROBED)
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 # Run the clock generator or the latch at one combination, for example
@@ -49,7 +54,7 @@ flow:
 	$(PYTHON) flow/run_flow.py
 
 # Run the whole sign-off
-signoff: rtl layout
+signoff: rtl layout $(PROBED)
 	signoff run $(CONFIG)
 
 clean:

@@ -34,10 +34,13 @@ Xrep vdda 0 vbp ioutr vtap vtap rout 0 ab_replica
 Xlat vdda 0 cal_en 0 vout vg dec ab_latch
 Cdec dec 0 5f
 
-Xint vdda 0 vbp cal_en rst flip dump rout vg vout vref ab_integrator
+* Integrator with a zero-volt source between the OTA's output and vout
+* Use the bench-only copy, which make types out from the cell with the probe added.
+.include benches/lib/ab_integrator_probed.spice
+Xint vdda 0 vbp cal_en rst flip dump rout vg vout vref ab_integrator_probed
 Xsc vdda 0 vtap vtap vtap vtap vg vref p1 p1b p1s p1sb p2 p2b rst ab_sc_resistor
 
-* Inject at the cell's loop probe by voltage and by current in turn
+* Inject at the copy's loop probe by voltage and by current in turn
 * Break at the OTA's output, so that every path from vout back to vg stays in the loop. Cint
 * with its flip switches, the reset path and the latch preamplifier's shared tail all count.
 * Use the double injection because neither side of the break is a high impedance.

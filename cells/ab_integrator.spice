@@ -53,13 +53,13 @@ XMmirror mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.35 ad=1.16 as
 XMmirrorout stage1 mirror vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Second stage, 70 uA, fourteen mirror units
-XMstage2 ota_out stage1 vss vss sky130_fd_pr__nfet_01v8_lvt W=14 L=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMstage2 vout stage1 vss vss sky130_fd_pr__nfet_01v8_lvt W=14 L=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * Second stage load, 70 uA from a 4 uA PMOS diode
 XMloadref vpload nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMloaddiode vpload vpload vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMloadoff vpload cal_en vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMload ota_out vpload vdda vdda sky130_fd_pr__pfet_01v8 W=70 L=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
+XMload vout vpload vdda vdda sky130_fd_pr__pfet_01v8 W=70 L=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
 
 * Miller compensation, 20 fF with a 160 kOhm zero resistor
 * Keep the OTA's unity-gain frequency near 0.8 GHz. The virtual ground lags the replica's
@@ -67,13 +67,8 @@ XMload ota_out vpload vdda vdda sky130_fd_pr__pfet_01v8 W=70 L=0.5 ad=20.3 as=20
 * does not cancel. Take 20 fF rather than 16, because the latch preamplifier's shared tail
 * couples vout onto vg and raises the loop's crossover in reset. 200 kOhm put the zero too low
 * at ss_cold.
-XCc ota_out ccmid sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2
+XCc vout ccmid sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2
 XRz ccmid stage1 vss sky130_fd_pr__res_high_po W=0.35 L=160
-
-* Loop probe at the OTA's output
-* Keep this zero-volt source, a short in every run. The stability bench breaks the loop here,
-* with the OTA and its Miller loop on one side and everything else on vout on the other.
-Vprobe vout ota_out dc 0
 
 * Reference level, vref = 2 uA x 325 kOhm, follower and diode at the same current density
 XMvrefbias vrgate vbpi vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -416,10 +416,10 @@ Stability bench missed the latch's path
    onto vg much like a capacitor of half its gate capacitance beside Cint, and the flip
    switches' resistance sits in series with Cint. The bench read about 7.5 degrees high.
 
-   The bench now breaks the loop at a zero-volt probe on the OTA's output inside the cell, with
-   the second stage and the Miller capacitor on one side and everything else on vout on the
-   other. It runs eight states, phase 2 closed and open, reset open and held, and Cint straight
-   and crossed. With the 16 fF Miller capacitor it read 62.2 degrees at tt, 63.9 at ss_cold and
+   The bench now breaks the loop at a zero-volt probe on the OTA's output, with the second
+   stage and the Miller capacitor on one side and everything else on vout on the other. It
+   runs eight states, phase 2 closed and open, reset open and held, and Cint straight and
+   crossed. With the 16 fF Miller capacitor it read 62.2 degrees at tt, 63.9 at ss_cold and
    57.7 at ff_hot, each in reset, and 56.6 at ff_hot_1v6 and 56.0 at ss_cold_passives_low
    (integrator_loop bench, schematic).
 
@@ -445,6 +445,20 @@ Stability bench missed the latch's path
    63.7 degrees at ff_hot and 61.7 at ss_cold_passives_low with the 20 fF capacitor. Its
    crossover at ff_hot is 41 MHz against the bench's 30 MHz, because the reference there gives
    more than the bench's 2 uA. The deck is not kept.
+
+Loop probe shipped in the integrator
+   The stability bench's zero-volt probe first sat in the integrator cell itself, between the
+   second stage's drains and vout. It was a short in every run, but it put an ideal source in a
+   shipped analog block, where every chip-level simulation and any LVS of the cell would carry
+   it. Nothing in CI looked at the cells' elements, so it went unnoticed.
+
+   The cell ties the second stage, its load and the Miller capacitor to vout again. make types
+   out a bench-only copy of the cell with the probe added, which the stability bench includes,
+   and a test compares the committed copy with one typed out from the cell. A second test
+   fails on any element of the cells that is not a kit device, a wire load or one of the
+   logic's bridges. It failed on the probe before the move. The bench reads the same 69.1,
+   70.3 and 64.0 degrees at tt, ss_cold and ff_hot as with the probe in the cell
+   (integrator_loop bench, schematic).
 
 Replica output floated after lock
    After lock the integrator is off and the replica's output still carries gm times the step

@@ -439,3 +439,10 @@ follow the same columns.
      - The ripple row names the channels' quiet supply, and the datasheet lists both
      - documents only
      - done
+   * - 58
+     - A zero-volt probe sat in the shipped integrator
+     - Minor
+     - The probe sits in a bench-only copy of the cell, and a test refuses non-kit elements in
+       cells
+     - tests of the cells and the copy
+     - exists

@@ -162,6 +162,12 @@ Run the tests that CI runs. The target sets up its own Python environment with p
 make test
 ```
 
+The tests also refuse any element in `cells/` other than a kit device, a wire-load capacitor or
+one of the logic's bridges. The stability bench breaks the integrator's loop in a bench-only
+copy of the cell, `benches/lib/ab_integrator_probed.spice`, with a zero-volt probe at the OTA's
+output, and a test checks that copy against the cell. After you change the integrator, run
+`make all` to type the copy out again and commit it with the cell.
+
 Every bench has its own target (`make bench-trim CORNER=ss_cold`), and `make signoff` runs the
 whole sign-off. `make layout` draws the array into `build/layout/`. CI runs `.ci/run`, which
 builds the logic and the layout from source, runs the tests and then `signoff run` on each
@@ -233,5 +239,5 @@ only stops a hung run; the run times themselves stand in the pending list.
 | benches/ | ngspice decks, the trim command bench and its measurements, bench-only circuits in `lib/`, the crossing corners and the records of the runs kept outside CI |
 | layout/ | the Magic script that draws the distribution array, its make fragment and the plot of the layout |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| tests/ | tests of the measurement code, with their inputs in `cases/`, and the planted faults in `faults/` |
+| tests/ | tests of the measurement code and of the cells' elements, with their inputs in `cases/`, and the planted faults in `faults/` |
 | doc/ | the datasheet and its plots with their generator, the model's guide, design notes, the design review's findings and the picture of the array's layout |
