@@ -460,6 +460,17 @@ Loop probe shipped in the integrator
    70.3 and 64.0 degrees at tt, ss_cold and ff_hot as with the probe in the cell
    (integrator_loop bench, schematic).
 
+   The cell without the probe is the same circuit, but it has one node and one branch fewer,
+   so the loop deck takes other time steps. At ff_hot the trim bench's deciding window at code
+   24 read +2.09 mV against -3.34 mV with the probe, and the search now locks at code 23 with
+   gm +0.19% where it locked at 24 with +1.93% (trim bench at commits bc74a6e and c811d68,
+   schematic with the extracted array). The first three windows each moved by 4.6 to 5.6 mV,
+   about a quarter of a code, so the code-24 decision at ff_hot is a near tie that either code
+   may win. The model bench's transistor loop also locks at 23 while the model keeps 24, a code
+   error of 1 LSB at the model row's limit. The codes at tt and ss_cold did not move, and the
+   typical run's background check moved the outputs by 0.0079 LSB against 0.018 (CI at commit
+   c811d68).
+
 Replica output floated after lock
    After lock the integrator is off and the replica's output still carries gm times the step
    held on its gates, about 0.24 uA, into the virtual ground, which nothing held. rout then
